@@ -1,0 +1,3 @@
+from measure.raw import MeasureError, read
+
+__all__ = ["MeasureError", "read"]

@@ -1,0 +1,174 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.raw import write
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "raw"
+
+CENTRE_HZ = 26.5
+Q = 1.2
+FLAT_DB = 12.0
+CODES = {"00": (0.0, CENTRE_HZ), "01": (1.5, CENTRE_HZ), "10": (-2.0, 24.0), "11": (3.0, CENTRE_HZ)}
+SIGNAL_HZ = 26.5
+TRAN_GAIN_DB = 20.0
+TRAN_REJECT_GAIN_DB = -35.0
+TAU = 0.1
+
+FIGURES = {
+    "ac": {"fc_hz", "flow_hz", "fhigh_hz", "peak_00_db", "gain_00_db", "step_01_db", "step_10_db", "step_11_db"},
+    "thd": {"thd_db", "fund_mv"},
+    "tran": {"gain_db", "reject_db"},
+    "startup": {"settle_ms", "final_gain_db"},
+    "noise": {"noise_uv"},
+}
+FILES = {
+    "ac": [f"ac_{code}.raw" for code in CODES],
+    "thd": ["thd.raw"],
+    "tran": ["tran.raw"],
+    "startup": ["startup.raw"],
+    "noise": ["noise.raw"],
+}
+
+
+def band_pass(frequency, step_db, centre_hz):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    w0 = 2 * np.pi * centre_hz
+    return 10 ** ((FLAT_DB + step_db) / 20) * ((s * w0 / Q) / (s ** 2 + s * w0 / Q + w0 ** 2)) ** 2
+
+
+def uneven_time(stop, step, seed):
+    rng = np.random.default_rng(seed)
+    steps = step * rng.uniform(0.05, 2.0, int(2 * stop / step) + 10)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return np.append(time[time < stop], stop)
+
+
+def sine(frequency, time, phase=0.0):
+    return np.sin(2 * np.pi * frequency * time + phase)
+
+
+@pytest.fixture(scope="module")
+def signoff(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("signoff")
+
+    frequency = np.logspace(0, 3, 151)
+    inp = np.full(frequency.size, 0.25 + 0j)
+    for code, (step_db, centre_hz) in CODES.items():
+        out = band_pass(frequency, step_db, centre_hz) * inp
+        write(folder / f"ac_{code}.raw", "frequency", frequency, {"v(out)": out, "v(in)": inp})
+
+    time = uneven_time(0.2, 1 / 30 / 150, seed=21)
+    out = 0.5 * sine(30, time) + 0.005 * sine(60, time, 1.0) + 0.0025 * sine(90, time, 2.0)
+    write(folder / "thd.raw", "time", time, {"v(out)": out})
+
+    time = uneven_time(0.3, 1 / 1000 / 40, seed=22)
+    inp = 0.1 * sine(SIGNAL_HZ, time) + 0.05 * sine(1000, time)
+    out = (10 ** (TRAN_GAIN_DB / 20) * 0.1 * sine(SIGNAL_HZ, time, -0.4)
+           + 10 ** (TRAN_REJECT_GAIN_DB / 20) * 0.05 * sine(1000, time, 2.0))
+    write(folder / "tran.raw", "time", time, {"v(out)": out, "v(in)": inp})
+
+    time = uneven_time(1.5, 1 / SIGNAL_HZ / 100, seed=23)
+    inp = 0.2 * sine(SIGNAL_HZ, time)
+    out = 10 * (1 - np.exp(-time / TAU)) * 0.2 * sine(SIGNAL_HZ, time, -0.6)
+    write(folder / "startup.raw", "time", time, {"v(out)": out, "v(in)": inp})
+
+    frequency = np.logspace(0, 3, 31)
+    write(folder / "noise.raw", "frequency", frequency, {"inoise_spectrum": np.full(frequency.size, 10e-9)})
+    return folder
+
+
+def run(script, folder):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "-m", f"measure.{script}"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=300)
+
+
+def figures(script, folder):
+    result = run(script, folder)
+    assert result.returncode == 0, result.stderr
+    found = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        assert match, f"unparsed line {line!r}"
+        found[match[1]] = float(match[2])
+    assert set(found) == FIGURES[script]
+    return found
+
+
+def test_ac(signoff):
+    found = figures("ac", signoff)
+
+    def gain(code, at_hz):
+        return 20 * np.log10(abs(band_pass(at_hz, *CODES[code])))
+
+    assert found["fc_hz"] == pytest.approx(CENTRE_HZ, rel=0.01)
+    assert found["flow_hz"] < found["fc_hz"] < found["fhigh_hz"]
+    assert found["gain_00_db"] == pytest.approx(FLAT_DB, abs=0.1)
+    assert found["peak_00_db"] == pytest.approx(FLAT_DB, abs=0.1)
+    assert found["step_01_db"] == pytest.approx(1.5, abs=0.02)
+    assert found["step_10_db"] == pytest.approx(gain("10", CENTRE_HZ) - gain("00", CENTRE_HZ), abs=0.05)
+    assert found["step_11_db"] == pytest.approx(3.0, abs=0.02)
+
+
+def test_thd(signoff):
+    found = figures("thd", signoff)
+    assert found["thd_db"] == pytest.approx(20 * np.log10(np.hypot(0.005, 0.0025) / 0.5), abs=0.5)
+    assert found["fund_mv"] == pytest.approx(500.0, rel=0.005)
+
+
+def test_tran(signoff):
+    found = figures("tran", signoff)
+    assert found["gain_db"] == pytest.approx(TRAN_GAIN_DB, abs=0.05)
+    assert found["reject_db"] == pytest.approx(TRAN_GAIN_DB - TRAN_REJECT_GAIN_DB, abs=0.1)
+
+
+def test_startup(signoff):
+    found = figures("startup", signoff)
+    expected = TAU * np.log(1 / (1 - 10 ** (-1 / 20)))
+    assert found["settle_ms"] == pytest.approx(expected * 1e3, abs=1e3 / SIGNAL_HZ)
+    assert found["final_gain_db"] == pytest.approx(20.0, abs=0.05)
+
+
+def test_noise(signoff):
+    found = figures("noise", signoff)
+    assert found["noise_uv"] == pytest.approx(10e-3 * np.sqrt(60), rel=0.005)
+
+
+@pytest.mark.parametrize("script", FIGURES)
+def test_missing_file(tmp_path, script):
+    result = run(script, tmp_path)
+    assert result.returncode != 0
+    assert result.stdout.strip() == ""
+    assert FILES[script][0] in result.stderr
+
+
+@pytest.mark.parametrize("script", FIGURES)
+def test_one_file_garbled(tmp_path, signoff, script):
+    for name in FILES[script]:
+        shutil.copy(signoff / name, tmp_path / name)
+    broken = FILES[script][-1]
+    shutil.copy(CASES / "truncated.raw", tmp_path / broken)
+
+    result = run(script, tmp_path)
+    assert result.returncode != 0
+    assert result.stdout.strip() == ""
+    assert broken in result.stderr
+
+
+@pytest.mark.parametrize("script", FIGURES)
+def test_signoff_dir_unset(script):
+    result = run(script, None)
+    assert result.returncode != 0
+    assert result.stdout.strip() == ""
+    assert "SIGNOFF_DIR" in result.stderr
