@@ -13,11 +13,26 @@ def signoff_dir():
     return Path(folder)
 
 
+def check_operating_point(folder):
+    # ngspice falls back to a short transient when gmin and source stepping
+    # fail, and keeps whatever that transient reached as the operating point
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log} is missing")
+    text = log.read_text(errors="replace")
+    if "Transient op started" in text:
+        raise MeasureError("the operating point did not converge (transient op fallback)")
+    if "Simulation interrupted" in text or "no convergence" in text.lower():
+        raise MeasureError("the simulation did not converge")
+
+
 def run(name, measure):
     # figures are printed only once all of them are known, so a failure
     # part way leaves nothing on stdout that could be taken as a result
     try:
-        figures = list(measure(signoff_dir()))
+        folder = signoff_dir()
+        check_operating_point(folder)
+        figures = list(measure(folder))
         for key, value in figures:
             if not math.isfinite(value):
                 raise MeasureError(f"{key} is not finite ({value})")

@@ -12,6 +12,7 @@ from measure.raw import write
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "raw"
+LOGS = Path(__file__).parent / "cases" / "logs"
 
 CENTRE_HZ = 26.5
 Q = 1.2
@@ -58,6 +59,7 @@ def sine(frequency, time, phase=0.0):
 @pytest.fixture(scope="module")
 def signoff(tmp_path_factory):
     folder = tmp_path_factory.mktemp("signoff")
+    shutil.copy(LOGS / "converged.log", folder / "run.log")
 
     frequency = np.logspace(0, 3, 151)
     inp = np.full(frequency.size, 0.25 + 0j)
@@ -147,6 +149,7 @@ def test_noise(signoff):
 
 @pytest.mark.parametrize("script", FIGURES)
 def test_missing_file(tmp_path, script):
+    shutil.copy(LOGS / "converged.log", tmp_path / "run.log")
     result = run(script, tmp_path)
     assert result.returncode != 0
     assert result.stdout.strip() == ""
@@ -155,6 +158,7 @@ def test_missing_file(tmp_path, script):
 
 @pytest.mark.parametrize("script", FIGURES)
 def test_one_file_garbled(tmp_path, signoff, script):
+    shutil.copy(LOGS / "converged.log", tmp_path / "run.log")
     for name in FILES[script]:
         shutil.copy(signoff / name, tmp_path / name)
     broken = FILES[script][-1]
@@ -172,3 +176,26 @@ def test_signoff_dir_unset(script):
     assert result.returncode != 0
     assert result.stdout.strip() == ""
     assert "SIGNOFF_DIR" in result.stderr
+
+
+@pytest.mark.parametrize("script", FIGURES)
+def test_operating_point_fallback(tmp_path, signoff, script):
+    for name in FILES[script]:
+        shutil.copy(signoff / name, tmp_path / name)
+    shutil.copy(LOGS / "fallback.log", tmp_path / "run.log")
+
+    result = run(script, tmp_path)
+    assert result.returncode != 0
+    assert result.stdout.strip() == ""
+    assert "operating point" in result.stderr
+
+
+@pytest.mark.parametrize("script", FIGURES)
+def test_log_missing(tmp_path, signoff, script):
+    for name in FILES[script]:
+        shutil.copy(signoff / name, tmp_path / name)
+
+    result = run(script, tmp_path)
+    assert result.returncode != 0
+    assert result.stdout.strip() == ""
+    assert "run.log" in result.stderr

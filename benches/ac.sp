@@ -1,0 +1,60 @@
+* issel_core band-pass response at each gain code, EN driven by kit buffers
+.include spice/issel_biquad.spice
+.include spice/issel_gain.spice
+.include spice/issel_core.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supplies and references
+VSUP sup 0 {vdd}
+RSUP sup vdd 10
+VCMS vcms 0 0.45
+RCM vcms vcm 10k
+BIREF iref 0 I=50n*(temper+273.15)/300.15
+RIREF iref 0 1G
+CIREF iref 0 0.2p
+
+* signal through the source impedance
+VIN ins vcms dc 0 ac 1
+RIN ins in 10k
+
+* gain code through kit buffers, pins driven through 1 kohm
+.param code0=0 code1=0 code2=0
+VS0 s0 0 {vdd*code0}
+VS1 s1 0 {vdd*code1}
+VS2 s2 0 {vdd*code2}
+RS0 s0 a0 1k
+RS1 s1 a1 1k
+RS2 s2 a2 1k
+XB0 a0 0 0 vdd vdd en0 sky130_fd_sc_hd__buf_1
+XB1 a1 0 0 vdd vdd en1 sky130_fd_sc_hd__buf_1
+XB2 a2 0 0 vdd vdd en2 sky130_fd_sc_hd__buf_1
+
+XDUT vdd 0 iref in vcm en0 en1 en2 out issel_core
+CL out 0 2p
+
+.control
+save v(out) v(in) v(xdut.bp1) v(xdut.bp2)
+foreach code 00 01 10 11
+  if $code eq 01
+    alterparam code0=1
+    reset
+  end
+  if $code eq 10
+    alterparam code1=1
+    reset
+  end
+  if $code eq 11
+    alterparam code2=1
+    reset
+  end
+  op
+  let settled = abs(v(out) - 0.45) + abs(v(xdut.bp1) - 0.45) + abs(v(xdut.bp2) - 0.45)
+  if settled > 0.05
+    echo "ERROR: operating point off VCM at code $code"
+    quit 1
+  end
+  ac dec 50 0.1 10k
+  write ac_{$code}.raw v(out) v(in)
+end
+.endc
+.end
