@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {mirror unit pfet 1.5/6 at 5.56 nA, every leg is a set of parallel units
-because narrow devices carry more current per width} -100 -170 0 0 0.3 0.3 {}
+T {mirror unit pfet 1.5/6 at 5.56 nA, legs are parallel units because narrow
+devices carry more current per width (sum of widths is not a ratio)} -100 -170 0 0 0.3 0.3 {}
 T {master diode,
 nine units (50 nA)} -100 -100 0 0 0.3 0.3 {}
 T {filter tails, four units each (22.2 nA, Gm 2.8 nA/V)} 240 -100 0 0 0.3 0.3 {}
@@ -19,7 +19,6 @@ T {cascode bias diode 0.42/8} 180 520 0 0 0.3 0.3 {}
 T {pair replica: ru lvt 2/20 at the pair's current density gives the common source,
 rd lvt 0.42/10 sets VBPC for about 0.2 V of pair v_sd at typical} 560 480 0 0 0.3 0.3 {}
 T {two units feed the replica} 560 550 0 0 0.3 0.3 {}
-T {pseudo-resistor gate bias} -100 1180 0 0 0.3 0.3 {}
 T {lvt follower 1/16 from VCM, VRS sits one v_sg
 above VCM so VCM carries no dc} -100 1220 0 0 0.3 0.3 {}
 T {replica of the pseudo-resistor, lvt 360/4 in 36 fingers,
@@ -27,8 +26,8 @@ T {replica of the pseudo-resistor, lvt 360/4 in 36 fingers,
 T {follower 20/1 from RD to RG closes the loop,
 regular vt keeps RD in range at every corner} 460 1650 0 0 0.3 0.3 {}
 T {two units feed RG} 1020 1220 0 0 0.3 0.3 {}
-T {lvt diode 1/16 matched to pa,
-shifts RG down by one v_sg to VPR} 1300 1220 0 0 0.3 0.3 {}
+T {lvt diode 1/16 matched to the follower,
+shifts RG down by the same v_sg to VPR} 1300 1220 0 0 0.3 0.3 {}
 T {replica current 5.56 nA / 20 / 20 * 1/3 = 4.6 pA,
 unit devices so the ratio holds at every corner} -100 2020 0 0 0.3 0.3 {}
 N -40 0 -20 0 {lab=IREF}
