@@ -98,3 +98,31 @@ def _check(path, name, wave):
         raise MeasureError(f"{path}: vector '{name}' has no points")
     if not np.all(np.isfinite(wave)):
         raise MeasureError(f"{path}: vector '{name}' contains NaN or infinite values")
+
+
+def read_summary(path, prefix):
+    # integrated .noise results form a plot with one point and no sweep axis
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: raw file not found")
+    if path.stat().st_size == 0:
+        raise MeasureError(f"{path}: raw file is empty")
+    try:
+        raw = RawRead(path, traces_to_read="*", verbose=False)
+        plots = list(raw.plots)
+        plot = plots[0]
+        values = {}
+        for name in plot.get_trace_names():
+            bare = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
+            if bare.lower().startswith(prefix):
+                values[bare.lower()] = float(np.abs(np.asarray(plot.get_trace(name).get_wave())[0]))
+    except MeasureError:
+        raise
+    except Exception as error:
+        raise MeasureError(f"{path}: cannot parse raw file ({error})") from error
+    if not values:
+        raise MeasureError(f"{path}: no vector starting with {prefix}")
+    for name, value in values.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"{path}: vector '{name}' is not finite")
+    return values

@@ -8,11 +8,11 @@ T {mirror unit pfet 1.5/6 at 5.56 nA, legs are parallel units because narrow
 devices carry more current per width (sum of widths is not a ratio)} -100 -170 0 0 0.3 0.3 {}
 T {master diode,
 nine units (50 nA)} -100 -100 0 0 0.3 0.3 {}
-T {filter tails, four units each (22.2 nA, Gm 2.8 nA/V)} 240 -100 0 0 0.3 0.3 {}
+T {filter tails, four units each (22.2 nA, Gm 2.8 nA/V), T0 eight for the two input transconductors} 240 -100 0 0 0.3 0.3 {}
 T {gmsw tail, 18 units
 (9 per side)} 2540 -100 0 0 0.3 0.3 {}
-T {load ota tail,
-12 units} 2820 -100 0 0 0.3 0.3 {}
+T {load ota tails,
+24 units for two loads} 2820 -100 0 0 0.3 0.3 {}
 T {estimated wire load, 20 fF on every output} -100 170 0 0 0.3 0.3 {}
 T {nmos reference 2/8} -100 520 0 0 0.3 0.3 {}
 T {cascode bias diode 0.42/8} 180 520 0 0 0.3 0.3 {}
@@ -222,7 +222,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} -40 0 0 0 {name=l1 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 50 0 1 {name=l3 sig_type=std_logic lab=IREF}
-C {sky130_fd_pr/pfet_01v8.sym} 340 0 0 0 {name=T0[4:1]
+C {sky130_fd_pr/pfet_01v8.sym} 340 0 0 0 {name=T0[8:1]
 W=1.5
 L=6
 nf=1
@@ -375,7 +375,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2600 0 0 0 {name=l28 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 2660 -50 0 1 {name=l29 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2660 50 0 1 {name=l30 sig_type=std_logic lab=T8}
-C {sky130_fd_pr/pfet_01v8.sym} 2920 0 0 0 {name=T9[12:1]
+C {sky130_fd_pr/pfet_01v8.sym} 2920 0 0 0 {name=T9[24:1]
 W=1.5
 L=6
 nf=1

@@ -25,7 +25,7 @@ T {cascodes lvt 32/2, low v_sg at 8 units (44 nA)
 keeps the pair out of triode} -100 1470 0 0 0.3 0.3 {}
 T {dump cascodes lvt 10/4} 660 1470 0 0 0.3 0.3 {}
 T {mirror cascodes 40/2} -100 1770 0 0 0.3 0.3 {}
-T {mirror 32/8 for 44 nA in subthreshold} 660 1770 0 0 0.3 0.3 {}
+T {mirror 64/20 for 44 nA in subthreshold, area for flicker} 660 1770 0 0 0.3 0.3 {}
 T {pseudo-resistors as in issel_ota} -100 2070 0 0 0.3 0.3 {}
 N 0 -50 0 -30 {lab=INP}
 N 0 30 0 50 {lab=FGP}
@@ -828,8 +828,8 @@ C {devices/lab_pin.sym} 300 1850 0 1 {name=l116 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 300 1950 0 1 {name=l117 sig_type=std_logic lab=YN}
 C {devices/lab_pin.sym} 400 1900 0 1 {name=l118 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 760 1900 0 0 {name=M1
-W=32
-L=8
+W=64
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -845,8 +845,8 @@ C {devices/lab_pin.sym} 720 1900 0 0 {name=l119 sig_type=std_logic lab=MIR}
 C {devices/lab_pin.sym} 780 1850 0 1 {name=l120 sig_type=std_logic lab=YP}
 C {devices/lab_pin.sym} 780 1950 0 1 {name=l121 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1900 0 0 {name=M3
-W=32
-L=8
+W=64
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

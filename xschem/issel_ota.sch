@@ -22,7 +22,7 @@ T {dump cascodes lvt 10/4, hold the dump drains
 at the output unit's drain voltage} 660 470 0 0 0.3 0.3 {}
 T {mirror cascodes 8/1, keep the mirror v_ds
 above 4 U_T at the gain stage's 5.6 nA} -100 770 0 0 0.3 0.3 {}
-T {nmos mirror 4/8, deep subthreshold
+T {nmos mirror 16/20, deep subthreshold, area for flicker
 at 1.85 nA, long for matching} 660 770 0 0 0.3 0.3 {}
 T {back-to-back lvt pseudo-resistors 0.5/20, gate at VPR,
 well at the midpoint (MP, MN), 3-30 Tohm} -100 1070 0 0 0.3 0.3 {}
@@ -320,8 +320,8 @@ C {devices/lab_pin.sym} 300 850 0 1 {name=l44 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 300 950 0 1 {name=l45 sig_type=std_logic lab=YN}
 C {devices/lab_pin.sym} 400 900 0 1 {name=l46 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 760 900 0 0 {name=M1
-W=4
-L=8
+W=16
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -337,8 +337,8 @@ C {devices/lab_pin.sym} 720 900 0 0 {name=l47 sig_type=std_logic lab=MIR}
 C {devices/lab_pin.sym} 780 850 0 1 {name=l48 sig_type=std_logic lab=YP}
 C {devices/lab_pin.sym} 780 950 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 900 0 0 {name=M3
-W=4
-L=8
+W=16
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

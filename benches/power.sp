@@ -1,0 +1,42 @@
+* issel supply power with the clock running
+.include spice/issel_biquad.spice
+.include spice/issel_gain.spice
+.include spice/issel_core.spice
+.include spice/issel.spice
+.include build/issel_ctrl.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supplies and references
+VSUP sup 0 {vdd}
+RSUP sup vdd 10
+VCMS vcms 0 0.45
+RCM vcms vcm 10k
+BIREF iref 0 I=50n*(temper+273.15)/300.15
+RIREF iref 0 1G
+CIREF iref 0 0.2p
+
+VIN ins vcms dc 0
+RIN ins in 10k
+
+* pins through 1 kohm with 5 ns edges, code 01, 32.768 kHz clock for the whole run
+VS1 s1d 0 {vdd}
+VS2 s2d 0 0
+VRST rstd 0 PWL(0 0 20u 0 20.005u {vdd})
+VCLK clkd 0 PULSE(0 {vdd} 40u 5n 5n 15.254u 30.518u)
+RS1 s1d s1 1k
+RS2 s2d s2 1k
+RRST rstd rst_n 1k
+RCLK clkd clk 1k
+
+XDUT vdd 0 iref in vcm s1 s2 clk rst_n out issel
+CL out 0 2p
+
+.control
+save i(vsup) v(sup)
+tran 100n 10m 0 1u
+let supply = -v(sup) * i(vsup)
+meas tran supply_mean avg supply from=1m to=10m
+let power_uw = 1e6 * supply_mean
+echo "power_uw = $&power_uw"
+.endc
+.end
