@@ -11,7 +11,7 @@ XBIAS vdd 0 iref vcm t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vbpc vbnc vpr issel_bias
 
 VIN ins vcms dc 0
 RIN ins inp 10k
-XDUT vdd 0 t0 inp out vcm vbpc vbnc vpr out issel_ota
+XDUT vdd 0 t1 inp out vcm vbpc vbnc vpr out issel_ota
 CL out 0 4p
 
 .control

@@ -16,7 +16,7 @@ VIN ins vcms dc 0 ac 1
 RIN ins inp 10k
 
 * the loop is closed at DC through LF and opened in AC by CF and CSC
-XDUT vdd 0 t0 inp inn vcm vbpc vbnc vpr out issel_ota
+XDUT vdd 0 t1 inp inn vcm vbpc vbnc vpr out issel_ota
 LF out inn 1e12
 CF inn vcm 1
 VSC out sc dc 0 ac 0
@@ -37,7 +37,7 @@ let fgp_mv = 1000 * abs(v(xdut.fgp) - v(inp))
 let fgn_mv = 1000 * abs(v(xdut.fgn) - v(inn))
 let fg_offset = (fgp_mv + fgn_mv + abs(fgp_mv - fgn_mv)) / 2
 echo "fg_offset_mv = $&fg_offset"
-let tail_vsd = 1000 * (v(vdd) - v(t0))
+let tail_vsd = 1000 * (v(vdd) - v(t1))
 echo "tail_vsd_mv = $&tail_vsd"
 
 * transconductance, alpha and input capacitance at the centre frequency

@@ -12,14 +12,14 @@ XBIAS vdd 0 iref vcm t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vbpc vbnc vpr issel_bias
 * signal input at VCM, the floating gate driven from it through VPRX
 VIN ins vcms dc 0
 RIN ins inp 10k
-XDUT vdd 0 t0 inp out vcm vbpc vbnc vpr out issel_ota
+XDUT vdd 0 t1 inp out vcm vbpc vbnc vpr out issel_ota
 CL out 0 4p
 VPRX xdut.fgp inp dc 0
 
 .control
-save i(vprx) v(inp)
-dc vprx -0.1 0.1 1m
-let iprx = i(vprx)
-write prdc.raw iprx
+save i(vprx)
+op
+dc vprx -0.15 0.15 1m
+write prdc.raw i(vprx)
 .endc
 .end

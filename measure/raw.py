@@ -126,3 +126,27 @@ def read_summary(path, prefix):
         if not np.isfinite(value):
             raise MeasureError(f"{path}: vector '{name}' is not finite")
     return values
+
+
+def read_columns(path, names):
+    # a DC sweep written by ngspice carries its sweep as a plain vector
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: raw file not found")
+    if path.stat().st_size == 0:
+        raise MeasureError(f"{path}: raw file is empty")
+    try:
+        raw = RawRead(path, traces_to_read="*", verbose=False)
+        plot = list(raw.plots)[0]
+        known = {name.lower(): name for name in plot.get_trace_names()}
+        missing = [name for name in names if name.lower() not in known]
+        if missing:
+            raise MeasureError(f"{path}: no vector {', '.join(missing)} (file has {', '.join(known.values())})")
+        columns = [np.real(np.asarray(plot.get_trace(known[name.lower()]).get_wave())).astype(float) for name in names]
+    except MeasureError:
+        raise
+    except Exception as error:
+        raise MeasureError(f"{path}: cannot parse raw file ({error})") from error
+    for name, column in zip(names, columns):
+        _check(path, name, column)
+    return columns

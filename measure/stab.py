@@ -4,7 +4,7 @@ from measure.raw import MeasureError, read
 from measure.script import run
 
 LOOPS = ("gm2", "twoint", "load")
-VECTORS = ["v(a)", "v(b)", "i(vi)"]
+VECTORS = ["v(va)", "v(vb)", "i(ivi)"]
 
 
 def loop_gain(voltage_run, current_run):
@@ -15,31 +15,29 @@ def loop_gain(voltage_run, current_run):
     tv = -a1 / b1
     returned = -i2
     forward = 1 - returned
-    ti = -returned / forward
+    ti = returned / forward
     return (tv * ti - 1) / (tv + ti + 2)
 
 
 def phase_margin(frequency, gain):
-    magnitude = np.abs(gain)
-    above = magnitude >= 1
-    if not above[0]:
-        raise MeasureError("loop gain is below 1 at the start of the sweep")
-    crossings = np.nonzero(above[:-1] & ~above[1:])[0]
+    # every crossing of unity counts, since a band-pass loop crosses twice
+    magnitude = np.log10(np.abs(gain))
+    phase = np.unwrap(np.angle(gain))
+    crossings = np.nonzero(np.sign(magnitude[:-1]) != np.sign(magnitude[1:]))[0]
     if crossings.size == 0:
-        raise MeasureError("loop gain never falls through 1 inside the sweep")
-    k = crossings[0]
-    # interpolate the crossing on log axes
-    x = np.log10(frequency[k:k + 2])
-    y = np.log10(magnitude[k:k + 2])
-    crossing = x[0] + (0 - y[0]) * (x[1] - x[0]) / (y[1] - y[0])
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    # reference the unwrapped phase to the principal value at the start
-    phase += np.degrees(np.angle(gain[0])) - phase[0]
-    at_crossing = np.interp(crossing, np.log10(frequency), phase)
-    margin = 180.0 + at_crossing
-    if margin > 180.0:
-        margin -= 360.0
-    return 10 ** crossing, margin
+        raise MeasureError("loop gain never crosses 1 inside the sweep")
+
+    worst = None
+    for k in crossings:
+        x = np.log10(frequency[k:k + 2])
+        y = magnitude[k:k + 2]
+        at = x[0] - y[0] * (x[1] - x[0]) / (y[1] - y[0])
+        angle = np.interp(at, x, phase[k:k + 2])
+        wrapped = np.degrees(np.angle(np.exp(1j * angle)))
+        margin = 180.0 - abs(wrapped)
+        if worst is None or margin < worst[1]:
+            worst = (10 ** at, margin)
+    return worst
 
 
 def measure(folder):

@@ -1,0 +1,42 @@
+* issel start-up: supply ramp from every node at 0 V, 26.5 Hz tone, code 01 through the logic
+.include spice/issel_biquad.spice
+.include spice/issel_gain.spice
+.include spice/issel_core.spice
+.include spice/issel.spice
+.include build/issel_ctrl.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supply, VCM and IREF ramp together over 100 us
+VSUP sup 0 PWL(0 0 100u {vdd})
+RSUP sup vdd 10
+VCMS vcms 0 PWL(0 0 100u 0.45)
+RCM vcms vcm 10k
+BIREF iref 0 I=50n*(temper+273.15)/300.15*min(1, time/100u)
+RIREF iref 0 1G
+CIREF iref 0 0.2p
+
+* 20 mV tone through the source impedance
+VSIG ins vcms SIN(0 20m 26.5)
+RIN ins in 10k
+
+* pins through 1 kohm with 5 ns edges: reset released at 200 us, eight clock
+* cycles load code 01, then the clock holds low for the rest of the run
+VS1 s1d 0 PWL(0 0 100u {vdd})
+VS2 s2d 0 0
+VRST rstd 0 PWL(0 0 200u 0 200.005u {vdd})
+VCLK clkd 0 PULSE(0 {vdd} 250u 5n 5n 15.254u 30.518u 8)
+RS1 s1d s1 1k
+RS2 s2d s2 1k
+RRST rstd rst_n 1k
+RCLK clkd clk 1k
+
+XDUT vdd 0 iref in vcm s1 s2 clk rst_n out issel
+CL out 0 2p
+
+.control
+save v(out) v(in) v(xdut.en0)
+tran 20u 1.5 0 100u uic
+meas tran en0_end find v(xdut.en0) at=1.5
+write startup.raw v(out) v(in)
+.endc
+.end
