@@ -1,11 +1,18 @@
-PYTHON ?= python3
 SIGNOFF ?= signoff
+
+# python tools live in a project venv, which every post script of signoff finds first
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := python3
 CONFIG := signoff/issel.toml
 BENCHES := ac thd noise ota power tran stab startup fgdc prdc
 
-.PHONY: all check test signoff tt clean
+.PHONY: all deps check test signoff tt clean
 
-all: cells logic
+all: deps cells logic
+
+deps:
+	.ci/deps
 
 include mk/cells.mk
 include mk/logic.mk
@@ -16,7 +23,7 @@ tt: all
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q
 
 signoff: all
@@ -29,3 +36,27 @@ check: all test signoff
 
 clean:
 	rm -rf build
+
+# records outside CI, at the typical corner
+.PHONY: overload longtone tran-timing crossings
+
+overload: all
+	$(SIGNOFF) sim runs/long.toml overload --corner tt --samples 0
+
+longtone: all
+	$(SIGNOFF) sim runs/long.toml longtone --corner tt --samples 0
+
+# the same transient with the clock left running for the whole record
+build/tran_clock.sp: benches/tran.sp
+	@mkdir -p build
+	sed 's/ 30.518u 8)$$/ 30.518u)/' $< > $@
+	grep -q ' 30.518u)$$' $@
+
+tran-timing: all build/tran_clock.sp
+	/usr/bin/time -f "tran, clock held: %U s user" $(SIGNOFF) sim $(CONFIG) tran --corner tt --samples 0
+	/usr/bin/time -f "tran, clock running: %U s user" $(SIGNOFF) sim runs/long.toml tran_clock --corner tt --samples 0
+
+crossings: all
+	$(SIGNOFF) sim $(CONFIG) ota --corner fast --samples 0 --at vdd=1.35
+	$(SIGNOFF) sim $(CONFIG) ac --corner fast --samples 0 --at vdd=1.35
+	$(SIGNOFF) sim $(CONFIG) ota --corner slow --samples 0

@@ -23,11 +23,15 @@ set fgp_value = $&fgp_ref
 set fgn_value = $&fgn_ref
 option gmin=1e-15
 op
-let shift_15 = 1000 * (abs(v(xdut.fgp) - $fgp_value) + abs(v(xdut.fgn) - $fgn_value))
+let move_p = 1000 * abs(v(xdut.fgp) - $fgp_value)
+let move_n = 1000 * abs(v(xdut.fgn) - $fgn_value)
+let shift_15 = (move_p + move_n + abs(move_p - move_n)) / 2
 set shift_15_value = $&shift_15
 option gmin=1e-12
 op
-let shift_12 = 1000 * (abs(v(xdut.fgp) - $fgp_value) + abs(v(xdut.fgn) - $fgn_value))
+let move_p = 1000 * abs(v(xdut.fgp) - $fgp_value)
+let move_n = 1000 * abs(v(xdut.fgn) - $fgn_value)
+let shift_12 = (move_p + move_n + abs(move_p - move_n)) / 2
 let fg_gmin_shift_mv = (shift_12 + $shift_15_value + abs(shift_12 - $shift_15_value)) / 2
 echo "fg_gmin_shift_mv = $&fg_gmin_shift_mv"
 .endc

@@ -16,7 +16,7 @@ T {load ota tails,
 T {estimated wire load, 20 fF on every output} -100 170 0 0 0.3 0.3 {}
 T {nmos reference 2/8} -100 520 0 0 0.3 0.3 {}
 T {cascode bias diode 0.42/8} 180 520 0 0 0.3 0.3 {}
-T {pair replica: ru lvt 2/20 at the pair's current density gives the common source,
+T {pair replica: ru lvt 2/20, well at VDD, at the pair's current density gives the common source,
 rd lvt 0.42/10 sets VBPC for about 0.2 V of pair v_sd at typical} 560 480 0 0 0.3 0.3 {}
 T {two units feed the replica} 560 550 0 0 0.3 0.3 {}
 T {lvt follower 1/16 from VCM, VRS sits one v_sg
@@ -123,11 +123,11 @@ N 680 620 680 650 {lab=VDD}
 N 620 850 640 850 {lab=VCM}
 N 680 800 680 820 {lab=RCS}
 N 680 880 680 900 {lab=VSS}
-N 680 820 680 850 {lab=RCS}
+C {devices/lab_pin.sym} 680 850 0 1 {name=lwell1 sig_type=std_logic lab=VDD}
 N 900 850 920 850 {lab=VBPC}
 N 960 800 960 820 {lab=RCS}
 N 960 880 960 900 {lab=VBPC}
-N 960 820 960 850 {lab=RCS}
+C {devices/lab_pin.sym} 960 850 0 1 {name=lwell2 sig_type=std_logic lab=RCS}
 N 900 1050 920 1050 {lab=NR}
 N 960 1000 960 1020 {lab=VBPC}
 N 960 1080 960 1100 {lab=VSS}

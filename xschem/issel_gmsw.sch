@@ -11,7 +11,7 @@ T {estimated floating-gate
 wiring, 30 fF} 940 -130 0 0 0.3 0.3 {}
 T {estimated output
 wiring, 10 fF} 1360 -130 0 0 0.3 0.3 {}
-T {pair units lvt 0.5/20 as in issel_ota} -100 130 0 0 0.3 0.3 {}
+T {pair units lvt 0.5/20, wells at VDD, as in issel_ota} -100 130 0 0 0.3 0.3 {}
 T {always-on output unit} -100 170 0 0 0.3 0.3 {}
 T {EN0 group, one unit} 520 170 0 0 0.3 0.3 {}
 T {EN1 group, two units} 1140 170 0 0 0.3 0.3 {}
@@ -44,43 +44,43 @@ N 1420 30 1420 50 {lab=VSS}
 N -40 300 -20 300 {lab=FGP}
 N 20 250 20 270 {lab=TAIL}
 N 20 330 20 350 {lab=DP}
-N 20 270 20 300 {lab=TAIL}
+C {devices/lab_pin.sym} 20 300 0 1 {name=lwell1 sig_type=std_logic lab=VDD}
 N 240 300 260 300 {lab=FGN}
 N 300 250 300 270 {lab=TAIL}
 N 300 330 300 350 {lab=DN}
-N 300 270 300 300 {lab=TAIL}
+C {devices/lab_pin.sym} 300 300 0 1 {name=lwell2 sig_type=std_logic lab=VDD}
 N 580 300 600 300 {lab=FGP}
 N 640 250 640 270 {lab=TAIL}
 N 640 330 640 350 {lab=G0P}
-N 640 270 640 300 {lab=TAIL}
+C {devices/lab_pin.sym} 640 300 0 1 {name=lwell3 sig_type=std_logic lab=VDD}
 N 860 300 880 300 {lab=FGN}
 N 920 250 920 270 {lab=TAIL}
 N 920 330 920 350 {lab=G0N}
-N 920 270 920 300 {lab=TAIL}
+C {devices/lab_pin.sym} 920 300 0 1 {name=lwell4 sig_type=std_logic lab=VDD}
 N 1200 300 1220 300 {lab=FGP}
 N 1260 250 1260 270 {lab=TAIL}
 N 1260 330 1260 350 {lab=G1P}
-N 1260 270 1260 300 {lab=TAIL}
+C {devices/lab_pin.sym} 1260 300 0 1 {name=lwell5 sig_type=std_logic lab=VDD}
 N 1480 300 1500 300 {lab=FGN}
 N 1540 250 1540 270 {lab=TAIL}
 N 1540 330 1540 350 {lab=G1N}
-N 1540 270 1540 300 {lab=TAIL}
+C {devices/lab_pin.sym} 1540 300 0 1 {name=lwell6 sig_type=std_logic lab=VDD}
 N 1820 300 1840 300 {lab=FGP}
 N 1880 250 1880 270 {lab=TAIL}
 N 1880 330 1880 350 {lab=G2P}
-N 1880 270 1880 300 {lab=TAIL}
+C {devices/lab_pin.sym} 1880 300 0 1 {name=lwell7 sig_type=std_logic lab=VDD}
 N 2100 300 2120 300 {lab=FGN}
 N 2160 250 2160 270 {lab=TAIL}
 N 2160 330 2160 350 {lab=G2N}
-N 2160 270 2160 300 {lab=TAIL}
+C {devices/lab_pin.sym} 2160 300 0 1 {name=lwell8 sig_type=std_logic lab=VDD}
 N 2440 300 2460 300 {lab=FGP}
 N 2500 250 2500 270 {lab=TAIL}
 N 2500 330 2500 350 {lab=XP}
-N 2500 270 2500 300 {lab=TAIL}
+C {devices/lab_pin.sym} 2500 300 0 1 {name=lwell9 sig_type=std_logic lab=VDD}
 N 2720 300 2740 300 {lab=FGN}
 N 2780 250 2780 270 {lab=TAIL}
 N 2780 330 2780 350 {lab=XN}
-N 2780 270 2780 300 {lab=TAIL}
+C {devices/lab_pin.sym} 2780 300 0 1 {name=lwell10 sig_type=std_logic lab=VDD}
 N -40 600 -20 600 {lab=EN0B}
 N 20 550 20 570 {lab=G0P}
 N 20 630 20 650 {lab=DP}

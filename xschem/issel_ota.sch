@@ -12,8 +12,8 @@ T {estimated floating-gate
 wiring, 20 fF} 940 -130 0 0 0.3 0.3 {}
 T {estimated output
 wiring, 10 fF} 1360 -130 0 0 0.3 0.3 {}
-T {output unit: lvt for tail headroom at 1.35 V slow, 0.5/20 raises
-v_sg for the cascode at fast, long for r_out and matching} -100 170 0 0 0.3 0.3 {}
+T {output unit: lvt for tail headroom at 1.35 V slow, wells at VDD so body
+effect lifts v_sg for the cascode at fast, long for r_out and matching} -100 170 0 0 0.3 0.3 {}
 T {five dump units per side (M = 5),
 equal to the output unit} 660 170 0 0 0.3 0.3 {}
 T {output cascodes lvt 2/4,
@@ -43,19 +43,19 @@ N 1420 30 1420 50 {lab=VSS}
 N -40 300 -20 300 {lab=FGP}
 N 20 250 20 270 {lab=TAIL}
 N 20 330 20 350 {lab=DP}
-N 20 270 20 300 {lab=TAIL}
+C {devices/lab_pin.sym} 20 300 0 1 {name=lwell1 sig_type=std_logic lab=VDD}
 N 240 300 260 300 {lab=FGN}
 N 300 250 300 270 {lab=TAIL}
 N 300 330 300 350 {lab=DN}
-N 300 270 300 300 {lab=TAIL}
+C {devices/lab_pin.sym} 300 300 0 1 {name=lwell2 sig_type=std_logic lab=VDD}
 N 720 300 740 300 {lab=FGP}
 N 780 250 780 270 {lab=TAIL}
 N 780 330 780 350 {lab=XP}
-N 780 270 780 300 {lab=TAIL}
+C {devices/lab_pin.sym} 780 300 0 1 {name=lwell3 sig_type=std_logic lab=VDD}
 N 1000 300 1020 300 {lab=FGN}
 N 1060 250 1060 270 {lab=TAIL}
 N 1060 330 1060 350 {lab=XN}
-N 1060 270 1060 300 {lab=TAIL}
+C {devices/lab_pin.sym} 1060 300 0 1 {name=lwell4 sig_type=std_logic lab=VDD}
 N -40 600 -20 600 {lab=VBPC}
 N 20 550 20 570 {lab=DP}
 N 20 630 20 650 {lab=MIR}

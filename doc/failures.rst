@@ -1,0 +1,102 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was designed, with its cause
+and the fix that went into the circuit or the benches. Figures are from the
+schematic at the typical corner unless an entry names another.
+
+Mirror legs drawn as summed widths
+----------------------------------
+A leg of one 1.5 um device next to a master of 13.5 um carried 15 nA instead
+of 5.56 nA, and the 4.5 um tails 21 nA instead of 16.7 nA. Narrow PMOS
+devices of the kit carry more current per micron, so a width ratio is not a
+current ratio. Every leg of issel_bias is now built from parallel 1.5/6 unit
+devices, and the legs measure within 1 % of 5.56 nA per unit.
+
+Fingered mirror devices
+-----------------------
+Drawing a leg as one device with nf = 3 moved it into a model bin whose
+saturation velocity turns negative at the slow corner, and ngspice stopped
+on a fatal parameter check. Separate unit devices avoid the bin.
+
+Diode-connected pseudo-resistor replica
+---------------------------------------
+A diode-connected replica can only produce a positive source-gate voltage,
+while the lvt pseudo-resistor needs its gate 0.1 to 0.3 V above its source
+to stay in the teraohm range. The first replica pulled VPR to ground and the
+pseudo-resistor measured 0.02 Tohm. The replica now has its gate and drain
+apart: its drain sinks the 4.6 pA replica current and a 20/1 follower from
+the drain sets the gate, so the loop finds the negative source-gate voltage.
+An lvt follower put the replica drain at 0 V at the slow corner and in
+triode at the fast corner, and only the regular-Vt follower keeps it inside
+the range at all three corners.
+
+Replica current ratio across channel lengths
+--------------------------------------------
+A 1/400 NMOS ratio made of a 20/1 diode and a 1/20 output came out near 1/5,
+because the threshold of the kit's NMOS depends strongly on length. The pA
+replica current is now divided in steps of unit 1/8 devices of one length
+(5.56 nA / 20 / 20 / 3 = 4.6 pA), which holds the ratio at every corner.
+
+Junction leakage at 70 C
+------------------------
+At the fast corner the floating gate read 6.2 Tohm with the pseudo-resistor
+gates held off, so the p+ junctions at the gate and the midpoint set a floor
+that no gate bias can raise. The replica width was chosen so that the
+channel gives about 9 Tohm at the fast corner, which keeps the total above
+3 Tohm there and under 30 Tohm at the slow corner.
+
+Floating dump nodes at code 11
+------------------------------
+With every steered unit of issel_gmsw on the output, the dump cascodes
+carried no current and their source nodes floated; the operating point did
+not converge. A ninth unit per side now always dumps, and the tail has 18
+units.
+
+Gain stage at code 11
+---------------------
+step_11 first read 17.0 dB. At eight units (44 nA) the output cascodes of
+issel_gmsw left the pair 0.16 V of source-drain voltage, and the output units
+worked near triode. Cascodes of 32/2 and a wider mirror give 17.8 dB.
+
+Noise of the first cut
+----------------------
+The first complete filter measured 573 uV in band, with 431 uV of flicker
+and 376 uV of white noise. The NMOS mirror of every OTA dominated both: the
+kit model gives its channel noise about three times the power of a pair
+unit at the same current, and its 32 um2 area left flicker high. The mirror
+grew to 16/20 and the distributed-gain fallback of the plan was taken (see
+the datasheet), which gives 239 uV.
+
+Cascode headroom at the fast corner
+-----------------------------------
+At 70 C and the fast corner the pair's source-gate voltage falls to 0.26 V,
+so the pair and its output cascode share 0.26 V above the 0.45 V output and
+each keeps about 4 U_T. A reads 40 there. Three splits of the cascode bias
+were tried (XRD 1/8, 0.7/8 and 0.42/10, giving A of 30, 36 and 40) and a
+narrower pair unit (0.5 um instead of 1 um, which raised A from 12 to 40).
+The row stays open.
+
+Pseudo-resistor rectification
+-----------------------------
+With its gate at a fixed VPR, the pseudo-resistor conducts exponentially
+more when its outer terminal rises above the floating gate than when it
+falls, so a 75 mV tone walks the floating gate 27 mV off its input over
+R C (about 30 s). A chain of four back-to-back pairs did not help (26 mV),
+because the asymmetry is between the terminals and the fixed gate. A gate
+bootstrapped to the midpoint through 1 pF and 2 pF left 17 and 15 mV after
+30 s of tone. The row stays open.
+
+Operating point at gmin 1e-18
+-----------------------------
+When gmin and source stepping fail, ngspice falls back to a 10 us transient
+and keeps whatever it reached as the operating point. Early runs at the slow
+corner came back with outputs near 0 V from this fallback, without an error.
+Every post script now fails a run whose log shows the fallback.
+
+Overload recovery
+-----------------
+After 1 s of 100 mV at code 11 the filter's gain stays several dB low for
+longer than the 1.5 s record, because the clipped nodes drive the
+pseudo-resistors out of their linear range and the floating gates return
+with R C of tens of seconds.
