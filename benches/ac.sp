@@ -29,7 +29,7 @@ XB0 a0 0 0 vdd vdd en0 sky130_fd_sc_hd__buf_1
 XB1 a1 0 0 vdd vdd en1 sky130_fd_sc_hd__buf_1
 XB2 a2 0 0 vdd vdd en2 sky130_fd_sc_hd__buf_1
 
-XDUT vdd 0 iref in vcm en0 en1 en2 out issel_core
+XDUT vdd 0 iref in vcm en0 en1 en2 vdd out issel_core
 CL out 0 2p
 
 .control

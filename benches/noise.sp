@@ -15,7 +15,7 @@ CIREF iref 0 0.2p
 VIN ins vcms dc 0 ac 1
 RIN ins in 10k
 
-XDUT vdd 0 iref in vcm 0 0 0 out issel_core
+XDUT vdd 0 iref in vcm 0 0 0 vdd out issel_core
 CL out 0 2p
 
 .control

@@ -9,7 +9,7 @@ BIREF iref 0 I=50n*(temper+273.15)/300.15
 RIREF iref 0 1G
 CIREF iref 0 0.2p
 
-XBIAS vdd 0 iref vcm t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vbpc vbnc vpr issel_bias
+XBIAS vdd 0 iref vcm t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vbpc vbnc vpr vdd issel_bias
 
 * input through the source impedance
 VIN ins vcms dc 0 ac 1

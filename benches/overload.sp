@@ -18,7 +18,7 @@ CIREF iref 0 0.2p
 BSIG ins vcms V=(time < 1 ? 0.005 + overload * 0.095 : 0.005) * sin(2 * pi * 26.5 * time)
 RIN ins in 10k
 
-XDUT vdd 0 iref in vcm vdd vdd vdd out issel_core
+XDUT vdd 0 iref in vcm vdd vdd vdd vdd out issel_core
 CL out 0 2p
 
 .control

@@ -11,7 +11,7 @@ BIREF iref 0 I=50n*(temper+273.15)/300.15
 RIREF iref 0 1G
 CIREF iref 0 0.2p
 
-XBIAS vdd 0 iref vcm t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vbpc vbnc vpr issel_bias
+XBIAS vdd 0 iref vcm t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vbpc vbnc vpr vdd issel_bias
 
 VIN ins vcms dc 0
 RIN ins in 10k
@@ -22,51 +22,51 @@ XGM1B vdd 0 t0 in vcm vcm vbpc vbnc vpr bp issel_ota
 XGM2 vdd 0 t1 vcm b1 vcm vbpc vbnc vpr bp issel_ota
 XGM3 vdd 0 t2 bp vcm vcm vbpc vbnc vpr lp issel_ota
 XGM4 vdd 0 t3 vcm b2 vcm vbpc vbnc vpr bp issel_ota
-XC1_1 bp 0 sky130_fd_pr__cap_mim_m3_1 W=19 L=19
-XC1_2 bp 0 sky130_fd_pr__cap_mim_m3_1 W=19 L=19
-XC1_3 bp 0 sky130_fd_pr__cap_mim_m3_1 W=19 L=19
-XC1_4 bp 0 sky130_fd_pr__cap_mim_m3_1 W=19 L=19
-XC2_1 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_2 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_3 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_4 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_5 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_6 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_7 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_8 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_9 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_10 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_11 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_12 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_13 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_14 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_15 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_16 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_17 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_18 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_19 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_20 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_21 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_22 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_23 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_24 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_25 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_26 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_27 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_28 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_29 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_30 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_31 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_32 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_33 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_34 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_35 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_36 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_37 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_38 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_39 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_40 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2_41 lp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC1_1 bp vcm sky130_fd_pr__cap_mim_m3_1 W=19 L=19
+XC1_2 bp vcm sky130_fd_pr__cap_mim_m3_1 W=19 L=19
+XC1_3 bp vcm sky130_fd_pr__cap_mim_m3_1 W=19 L=19
+XC1_4 bp vcm sky130_fd_pr__cap_mim_m3_1 W=19 L=19
+XC2_1 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_2 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_3 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_4 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_5 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_6 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_7 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_8 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_9 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_10 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_11 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_12 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_13 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_14 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_15 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_16 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_17 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_18 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_19 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_20 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_21 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_22 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_23 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_24 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_25 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_26 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_27 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_28 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_29 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_30 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_31 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_32 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_33 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_34 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_35 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_36 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_37 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_38 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_39 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_40 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_41 lp vcm sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 CWB bp 0 30f
 CWL lp 0 30f
 

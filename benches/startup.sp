@@ -19,12 +19,13 @@ CIREF iref 0 0.2p
 VSIG ins vcms SIN(0 20m 26.5)
 RIN ins in 10k
 
-* pins through 1 kohm with 5 ns edges: reset released at 200 us, eight clock
-* cycles load code 01, then the clock holds low for the rest of the run
+* pins through 1 kohm with 5 ns edges: the power-on reset holds RST_N low for
+* 20 ms, eight clock cycles then load code 01, and the clock holds low for the
+* rest of the run
 VS1 s1d 0 PWL(0 0 100u {vdd})
 VS2 s2d 0 0
-VRST rstd 0 PWL(0 0 200u 0 200.005u {vdd})
-VCLK clkd 0 PULSE(0 {vdd} 250u 5n 5n 15.254u 30.518u 8)
+VRST rstd 0 PWL(0 0 20m 0 20.000005m {vdd})
+VCLK clkd 0 PULSE(0 {vdd} 20.05m 5n 5n 15.254u 30.518u 8)
 RS1 s1d s1 1k
 RS2 s2d s2 1k
 RRST rstd rst_n 1k

@@ -17,7 +17,7 @@ VIN ins vcms SIN(0 75m 30)
 RIN ins in 10k
 
 * code 00: enables held low by the logic's reset state
-XDUT vdd 0 iref in vcm 0 0 0 out issel_core
+XDUT vdd 0 iref in vcm 0 0 0 vdd out issel_core
 CL out 0 2p
 
 .control

@@ -70,12 +70,17 @@ the datasheet), which gives 239 uV.
 
 Cascode headroom at the fast corner
 -----------------------------------
-At 70 C and the fast corner the pair's source-gate voltage falls to 0.26 V,
-so the pair and its output cascode share 0.26 V above the 0.45 V output and
-each keeps about 4 U_T. A reads 40 there. Three splits of the cascode bias
-were tried (XRD 1/8, 0.7/8 and 0.42/10, giving A of 30, 36 and 40) and a
-narrower pair unit (0.5 um instead of 1 um, which raised A from 12 to 40).
-The row stays open.
+With the pair's wells tied to its common source, the source-gate voltage at
+70 C and the fast corner falls to 0.26 V, so the pair and its output cascode
+share 0.26 V above the 0.45 V output. A read 42 there, step_11 17.4 dB, and
+the 150 mV swing of the distributed-gain nodes clipped to a THD of -17.9 dB.
+Three splits of the cascode bias (A of 30, 36 and 40) and a narrower pair
+unit did not close the gap. The wells of the pair and of its replica are now
+tied to VDD. Body effect lifts the pair's source-gate voltage most where the
+supply is highest above the common source, which is the fast corner, and
+least at the slow corner at 1.35 V, where the tail keeps 252 mV. A is now
+509 at the fast corner and 326 at the fast corner at 1.35 V, and the fast
+THD is -44.8 dB.
 
 Pseudo-resistor rectification
 -----------------------------
@@ -100,3 +105,17 @@ After 1 s of 100 mV at code 11 the filter's gain stays several dB low for
 longer than the 1.5 s record, because the clipped nodes drive the
 pseudo-resistors out of their linear range and the floating gates return
 with R C of tens of seconds.
+
+Start-up at the fast corner
+---------------------------
+With the pair's wells at VDD, the supply ramp couples through the gate-well
+capacitance into every floating gate, and the biquad nodes overshoot to
+0.8 V while C2 charges from 0 V. The floating gates came out of the ramp up
+to 40 mV off their inputs, which the OTAs amplify by 1/alpha, and at the
+fast corner the output sat at 0.07 V for more than a second (startup read
+1198 ms). Two changes fix it. C1 and C2 now return to VCM instead of VSS,
+so the biquad nodes start near their operating point. An active-low RST_N
+input of issel_bias pulls the pseudo-resistor gates to VSS, which ties every
+floating gate to its own input while the chip is in reset; the start-up
+bench holds RST_N low for 20 ms. Start-up now settles in 66 ms at all three
+corners.

@@ -1,6 +1,6 @@
-* issel_core: bias, two biquads and the gain stage
-.subckt issel_core VDD VSS IREF IN VCM EN0 EN1 EN2 OUT
-XBIAS VDD VSS IREF VCM T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 VBPC VBNC VPR issel_bias
+* issel_core: bias, two biquads and the gain stage; RST_N low holds the floating gates on their inputs
+.subckt issel_core VDD VSS IREF IN VCM EN0 EN1 EN2 RST_N OUT
+XBIAS VDD VSS IREF VCM T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 VBPC VBNC VPR RST_N issel_bias
 XBQ1 VDD VSS T0 T1 T2 T3 VBPC VBNC VPR IN VCM BP1 issel_biquad
 XBQ2 VDD VSS T4 T5 T6 T7 VBPC VBNC VPR BP1 VCM BP2 issel_biquad
 

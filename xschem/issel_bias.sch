@@ -857,3 +857,60 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1080 2350 0 0 {name=l123 sig_type=std_logic lab=NM}
 C {devices/lab_pin.sym} 1140 2300 0 1 {name=l124 sig_type=std_logic lab=RD}
 C {devices/lab_pin.sym} 1140 2400 0 1 {name=l125 sig_type=std_logic lab=VSS}
+T {reset: an active-low RST_N pulls the pseudo-resistor gates to VSS,
+so every floating gate settles on its own input before release} 2400 1280 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 1400 0 0 {name=RIP
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2520 1370 0 1 {name=lrst1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2480 1400 0 0 {name=lrst2 sig_type=std_logic lab=RST_N}
+C {devices/lab_pin.sym} 2520 1430 0 1 {name=lrst3 sig_type=std_logic lab=RST}
+C {devices/lab_pin.sym} 2520 1400 0 1 {name=lrst4 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 1500 0 0 {name=RIN
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2520 1470 0 1 {name=lrst5 sig_type=std_logic lab=RST}
+C {devices/lab_pin.sym} 2480 1500 0 0 {name=lrst6 sig_type=std_logic lab=RST_N}
+C {devices/lab_pin.sym} 2520 1530 0 1 {name=lrst7 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2520 1500 0 1 {name=lrst8 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1500 0 0 {name=RSW
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 1470 0 1 {name=lrst9 sig_type=std_logic lab=VPR}
+C {devices/lab_pin.sym} 2680 1500 0 0 {name=lrst10 sig_type=std_logic lab=RST}
+C {devices/lab_pin.sym} 2720 1530 0 1 {name=lrst11 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2720 1500 0 1 {name=lrst12 sig_type=std_logic lab=VSS}
+C {devices/ipin.sym} -400 330 0 0 {name=prst lab=RST_N}

@@ -1,0 +1,110 @@
+Design review findings
+======================
+
+The plan was reviewed before design by reading it against the
+specification, and a second reading added two cases. Each finding is kept
+here with the case that fails, its severity, what was done about it and the
+test or run that covers it. Runs are named by their signoff bench and
+corner. Every figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - The capacitive divider cuts Gm but not the output conductance, so an
+       uncascoded OTA reaches A of about 20 and the gain rows miss by up to
+       2.4 dB.
+     - blocking
+     - Cascoded output units and NMOS mirror. With the pair's wells at VDD,
+       A is 762 at typical and 326 at the fast corner at 1.35 V.
+     - Row gain_a of the ota bench at every corner; the ac bench at every
+       code.
+   * - R2
+     - OTA input capacitance left out of C1 moves fc 9 % low at typical.
+     - serious
+     - C1 and C2 are drawn as the node totals less the measured input load
+       (cin 0.36 pF) and wiring. fc is 27.7 Hz at typical against the
+       26.8 Hz hand value, because Gm came out at 3.07 nA/V instead of
+       2.9 nA/V.
+     - cin_pf of the ota bench; fc of the ac bench.
+   * - R3
+     - Mismatch of 2.5 % per OTA fails the gain rows in most 90-sample sets.
+     - blocking
+     - Pair units, mirror and tail built from matched unit devices. The
+       units are 10 um2 instead of the 35 um2 of the plan, because the
+       fast corner needs the narrower unit.
+     - Row ota_gm_mc, 30 samples of gm_nav at typical; the mismatch rows of
+       the ac bench at 1.35 V.
+   * - R4
+     - Too many units load the floating gate and pull alpha under 0.085.
+     - serious
+     - Six units per side of 10 um2 each; alpha measured 0.097 from an AC
+       run of issel_ota.
+     - alpha of the ota bench.
+   * - R5
+     - White noise exceeds the budget at the corners.
+     - serious
+     - The first cut measured 573 uV at typical, so the distributed-gain
+       fallback was taken and the NMOS mirrors grew to 16/20. Noise is now
+       224 uV at typical; the split is printed by block and kind.
+     - noise bench at every corner.
+   * - R6
+     - A zero-bias pseudo-resistor leaves the floating gate to junction
+       leakage, and a gmin of 1e-12 or 1e-15 hides it.
+     - serious
+     - Gate-biased lvt pseudo-resistors from a replica loop in issel_bias.
+       The floating gate sits within 0.43 mV of its input, moves 0.69 mV at
+       most between gmin settings, and its zero is at 0.027 Hz at typical.
+     - fgdc bench (row fg_gmin_shift_mv); fg_offset_mv and fg_zero_hz of
+       the ota bench.
+   * - R7
+     - VCM of 0.6 V leaves the PMOS tail under 100 mV at 1.35 V.
+     - serious
+     - VCM is 0.45 V and the pair is lvt. The tail keeps 252 mV at the slow
+       corner at 1.35 V.
+     - Row tail_vsd_mv at 1.35 V at every corner.
+   * - R8
+     - Codes 10 and 11 cannot take a 100 mV input, and recovery from
+       overload is slow.
+     - serious
+     - Input range per code is stated in the datasheet. The overload run
+       has not recovered within 1.5 s of the 5 mV tone (see the datasheet),
+       so the finding stays open.
+     - make overload (runs/long.toml, typical corner), recorded in the
+       datasheet.
+   * - R9
+     - A clock running through whole transients costs hours of CPU time.
+     - serious
+     - The clock toggles only while the code loads after RST_N in tran and
+       startup.
+     - make tran-timing, recorded in the README.
+   * - R10
+     - Independent synchronisers pass an intermediate code between 01 and
+       10.
+     - minor
+     - EN loads only after the synchronised pins agree on two successive
+       edges (rtl/issel_ctrl.sv).
+     - The logic bench is not built yet and is listed as pending.
+   * - S1
+     - A fixed-gate pseudo-resistor rectifies a 75 mV tone and walks the
+       floating gate off its input over R C, so a THD run that starts from
+       the operating point reads too well.
+     - serious
+     - Confirmed: the floating gate settles 27 mV off at typical. A chain of
+       pairs and a gate bootstrapped to the midpoint were tried and are
+       recorded in the failures. Open.
+     - Row fg_rectify_mv of the prdc bench at every corner; make longtone
+       for the 30 s tone on issel_ota.
+   * - S2
+     - The default gmin of 1e-12 shunts every pseudo-resistor with about
+       2 Tohm, and no row holds R.
+     - serious
+     - Every bench runs at gmin 1e-18 through the sign-off configuration.
+       R is 14 Tohm at typical, 29 Tohm at slow and 3.4 Tohm at fast.
+     - Row pr_tohm of the ota bench at every corner.
