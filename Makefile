@@ -60,3 +60,8 @@ crossings: all
 	$(SIGNOFF) sim $(CONFIG) ota --corner fast --samples 0 --at vdd=1.35
 	$(SIGNOFF) sim $(CONFIG) ac --corner fast --samples 0 --at vdd=1.35
 	$(SIGNOFF) sim $(CONFIG) ota --corner slow --samples 0
+
+# datasheet plots, from the runs of make tt
+.PHONY: plots
+plots: deps
+	$(PYTHON) doc/plots.py

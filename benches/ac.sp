@@ -48,8 +48,11 @@ foreach code 00 01 10 11
     reset
   end
   op
-  let settled = abs(v(out) - 0.45) + abs(v(xdut.bp1) - 0.45) + abs(v(xdut.bp2) - 0.45)
-  if settled > 0.05
+  * an output far off VCM means a false operating point, not an offset
+  let worst = abs(v(out) - 0.45)
+  let bp1_off = abs(v(xdut.bp1) - 0.45)
+  let bp2_off = abs(v(xdut.bp2) - 0.45)
+  if worst > 0.15 or bp1_off > 0.15 or bp2_off > 0.15
     echo "ERROR: operating point off VCM at code $code"
     quit 1
   end

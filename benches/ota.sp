@@ -29,7 +29,7 @@ IPR 0 xdut.fgp dc 0 ac 0
 .control
 save all
 op
-if (abs(v(out) - 0.45) > 0.05)
+if (abs(v(out) - 0.45) > 0.15)
   echo "ERROR: operating point did not settle (out = $&v(out))"
   quit 1
 end

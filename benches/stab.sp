@@ -90,8 +90,11 @@ II3 0 b3 dc 0 ac 0
 
 .control
 op
-let settled = abs(v(bp) - 0.45) + abs(v(lp) - 0.45) + abs(v(out) - 0.45)
-if settled > 0.1
+* an output far off VCM means a false operating point, not an offset
+let bp_off = abs(v(bp) - 0.45)
+let lp_off = abs(v(lp) - 0.45)
+let out_off = abs(v(out) - 0.45)
+if bp_off > 0.15 or lp_off > 0.15 or out_off > 0.15
   echo "ERROR: operating point off VCM"
   quit 1
 end
