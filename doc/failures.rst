@@ -57,7 +57,13 @@ Gain stage at code 11
 ---------------------
 step_11 first read 17.0 dB. At eight units (44 nA) the output cascodes of
 issel_gmsw left the pair 0.16 V of source-drain voltage, and the output units
-worked near triode. Cascodes of 32/2 and a wider mirror give 17.8 dB.
+worked near triode. Cascodes of 32/2 and a wider mirror give 17.8 dB. With
+mismatch at 1.35 V, 8 of 88 samples still fall outside the step_11 window,
+7 of them low at the fast corner, where the nominal step is 17.57 dB. Longer
+output cascodes (64/4) and wider mirror cascodes (160/1) added 0.03 and
+0.04 dB. The rest of the shortfall is in the ratio of the switched
+transconductance itself (7.74 instead of 8 at typical) and is not yet
+understood.
 
 Noise of the first cut
 ----------------------

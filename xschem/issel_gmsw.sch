@@ -21,10 +21,10 @@ nodes biased at code 11} 2380 170 0 0 0.3 0.3 {}
 T {steering switches lvt 1/0.5, strongly on at v_sg 0.7 V,
 negligible off leakage at nA} -100 470 0 0 0.3 0.3 {}
 T {enable inverters 0.42/0.5} -100 970 0 0 0.3 0.3 {}
-T {cascodes lvt 32/2, low v_sg at 8 units (44 nA)
+T {cascodes lvt 64/4, low v_sg at 8 units (44 nA)
 keeps the pair out of triode} -100 1470 0 0 0.3 0.3 {}
 T {dump cascodes lvt 10/4} 660 1470 0 0 0.3 0.3 {}
-T {mirror cascodes 40/2} -100 1770 0 0 0.3 0.3 {}
+T {mirror cascodes 160/1, low v_gs keeps the mirror v_ds up at 44 nA} -100 1770 0 0 0.3 0.3 {}
 T {mirror 64/20 for 44 nA in subthreshold, area for flicker} 660 1770 0 0 0.3 0.3 {}
 T {pseudo-resistors as in issel_ota} -100 2070 0 0 0.3 0.3 {}
 N 0 -50 0 -30 {lab=INP}
@@ -724,8 +724,8 @@ C {devices/lab_pin.sym} 520 1260 0 0 {name=l96 sig_type=std_logic lab=EN2}
 C {devices/lab_pin.sym} 580 1210 0 1 {name=l97 sig_type=std_logic lab=EN2B}
 C {devices/lab_pin.sym} 580 1310 0 1 {name=l98 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=CP
-W=32
-L=2
+W=64
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -741,8 +741,8 @@ C {devices/lab_pin.sym} -40 1600 0 0 {name=l99 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 20 1550 0 1 {name=l100 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 20 1650 0 1 {name=l101 sig_type=std_logic lab=MIR}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 1600 0 0 {name=CN
-W=32
-L=2
+W=64
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -792,8 +792,8 @@ C {devices/lab_pin.sym} 1000 1600 0 0 {name=l108 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 1060 1550 0 1 {name=l109 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 1060 1650 0 1 {name=l110 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1900 0 0 {name=M2
-W=40
-L=2
+W=160
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -810,8 +810,8 @@ C {devices/lab_pin.sym} 20 1850 0 1 {name=l112 sig_type=std_logic lab=MIR}
 C {devices/lab_pin.sym} 20 1950 0 1 {name=l113 sig_type=std_logic lab=YP}
 C {devices/lab_pin.sym} 120 1900 0 1 {name=l114 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 280 1900 0 0 {name=M4
-W=40
-L=2
+W=160
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
