@@ -59,7 +59,7 @@ corner. Every figure is from the schematic.
        leakage, and a gmin of 1e-12 or 1e-15 hides it.
      - serious
      - Gate-biased lvt pseudo-resistors from a replica loop in issel_bias.
-       The floating gate sits within 0.43 mV of its input, moves 0.69 mV at
+       The floating gate sits within 0.43 mV of its input, moves 0.64 mV at
        most between gmin settings, and its zero is at 0.027 Hz at typical.
      - fgdc bench (row fg_gmin_shift_mv); fg_offset_mv and fg_zero_hz of
        the ota bench.
@@ -74,8 +74,9 @@ corner. Every figure is from the schematic.
        overload is slow.
      - serious
      - Input range per code is stated in the datasheet. The overload run
-       has not recovered within 1.5 s of the 5 mV tone (see the datasheet),
-       so the finding stays open.
+       has not recovered 1.5 s after the step (-5.05 dB against 18.00 dB),
+       so the finding stays open; asserting RST_N restores the floating
+       gates.
      - make overload (runs/long.toml, typical corner), recorded in the
        datasheet.
    * - R9

@@ -100,26 +100,32 @@ def _check(path, name, wave):
         raise MeasureError(f"{path}: vector '{name}' contains NaN or infinite values")
 
 
-def read_summary(path, prefix):
-    # integrated .noise results form a plot with one point and no sweep axis
+def _first_plot(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: raw file not found")
     if path.stat().st_size == 0:
         raise MeasureError(f"{path}: raw file is empty")
     try:
-        raw = RawRead(path, traces_to_read="*", verbose=False)
-        plots = list(raw.plots)
-        plot = plots[0]
-        values = {}
+        plots = list(RawRead(path, traces_to_read="*", verbose=False).plots)
+    except Exception as error:
+        raise MeasureError(f"{path}: cannot parse raw file ({error})") from error
+    if not plots:
+        raise MeasureError(f"{path}: raw file holds no complete plot")
+    return path, plots[0]
+
+
+def read_summary(path, prefix):
+    # integrated .noise results form a plot with one point and no sweep axis
+    path, plot = _first_plot(path)
+    values = {}
+    try:
         for name in plot.get_trace_names():
             bare = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
             if bare.lower().startswith(prefix):
                 values[bare.lower()] = float(np.abs(np.asarray(plot.get_trace(name).get_wave())[0]))
-    except MeasureError:
-        raise
     except Exception as error:
-        raise MeasureError(f"{path}: cannot parse raw file ({error})") from error
+        raise MeasureError(f"{path}: cannot read vectors ({error})") from error
     if not values:
         raise MeasureError(f"{path}: no vector starting with {prefix}")
     for name, value in values.items():
@@ -130,23 +136,16 @@ def read_summary(path, prefix):
 
 def read_columns(path, names):
     # a DC sweep written by ngspice carries its sweep as a plain vector
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: raw file not found")
-    if path.stat().st_size == 0:
-        raise MeasureError(f"{path}: raw file is empty")
+    path, plot = _first_plot(path)
+    known = {name.lower(): name for name in plot.get_trace_names()}
+    missing = [name for name in names if name.lower() not in known]
+    if missing:
+        raise MeasureError(f"{path}: no vector {', '.join(missing)} (file has {', '.join(known.values())})")
     try:
-        raw = RawRead(path, traces_to_read="*", verbose=False)
-        plot = list(raw.plots)[0]
-        known = {name.lower(): name for name in plot.get_trace_names()}
-        missing = [name for name in names if name.lower() not in known]
-        if missing:
-            raise MeasureError(f"{path}: no vector {', '.join(missing)} (file has {', '.join(known.values())})")
-        columns = [np.real(np.asarray(plot.get_trace(known[name.lower()]).get_wave())).astype(float) for name in names]
-    except MeasureError:
-        raise
+        columns = [np.real(np.asarray(plot.get_trace(known[name.lower()]).get_wave())).astype(float)
+                   for name in names]
     except Exception as error:
-        raise MeasureError(f"{path}: cannot parse raw file ({error})") from error
+        raise MeasureError(f"{path}: cannot read vectors ({error})") from error
     for name, column in zip(names, columns):
         _check(path, name, column)
     return columns

@@ -178,24 +178,15 @@ def test_signoff_dir_unset(script):
     assert "SIGNOFF_DIR" in result.stderr
 
 
+@pytest.mark.parametrize("log, expected", [("fallback.log", "operating point"), (None, "run.log")])
 @pytest.mark.parametrize("script", FIGURES)
-def test_operating_point_fallback(tmp_path, signoff, script):
+def test_log_fallback_or_missing(tmp_path, signoff, script, log, expected):
     for name in FILES[script]:
         shutil.copy(signoff / name, tmp_path / name)
-    shutil.copy(LOGS / "fallback.log", tmp_path / "run.log")
+    if log:
+        shutil.copy(LOGS / log, tmp_path / "run.log")
 
     result = run(script, tmp_path)
     assert result.returncode != 0
     assert result.stdout.strip() == ""
-    assert "operating point" in result.stderr
-
-
-@pytest.mark.parametrize("script", FIGURES)
-def test_log_missing(tmp_path, signoff, script):
-    for name in FILES[script]:
-        shutil.copy(signoff / name, tmp_path / name)
-
-    result = run(script, tmp_path)
-    assert result.returncode != 0
-    assert result.stdout.strip() == ""
-    assert "run.log" in result.stderr
+    assert expected in result.stderr

@@ -1,0 +1,180 @@
+ISSEL sensing filter
+====================
+
+ISSEL filters the intracardiac electrogram of an implantable pacemaker. Two
+cascaded four-transconductor biquads form a fourth-order band-pass, and a
+current-division gain stage after them sets 0, 6, 12 or 18 dB from the S1
+and S2 pins. The core runs from a lithium cell between 1.35 and 1.8 V. The
+measured results, with the run behind each figure, are tabulated in the
+README. Every figure in this document is from the schematic.
+
+.. image:: response.png
+
+The plot shows IN to OUT at the four codes at the typical corner (ac bench).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.35 to 1.8 V
+   * - IN
+     - analog in
+     - sensed signal at VCM; 100 mV peak at codes 00 and 01, 75 mV at 10,
+       37 mV at 11
+   * - VCM
+     - analog in
+     - 0.45 V signal reference; it carries no DC load, only capacitance
+   * - IREF
+     - analog in
+     - 50 nA PTAT bias sink (50 nA at 300.15 K)
+   * - S1, S2
+     - digital in
+     - gain code, S2 the MSB
+   * - CLK
+     - digital in
+     - 32.768 kHz; it needs to run only while a code loads
+   * - RST_N
+     - digital in
+     - active low; code 00, and every floating gate is tied to its input
+   * - OUT
+     - analog out
+     - output at VCM, up to 2 pF
+
+Transconductor
+--------------
+
+issel_ota is a PMOS pair of lvt units on two floating gates. Each gate is
+driven from its input through one 14 by 14 um MIM unit (CA) and tied to VCM
+through nine (CB), so the pair sees alpha = 0.097 of the input. Each side
+has six units of 0.5/20 um; one feeds the output through an lvt cascode into
+a cascoded NMOS mirror and five dump to VSS through their own cascode. With
+a 22.2 nA tail the in-band Gm is 3.07 nA/V, its output conductance gives
+A = 762, and its input capacitance is 0.36 pF (ota bench, typical).
+
+The floating gate's DC level comes from a back-to-back pair of lvt
+pseudo-resistors to its own input, with their well at the pair's midpoint
+and their gate at VPR. issel_bias sets VPR from a replica of the
+pseudo-resistor, 7200 times wider, that carries 4.6 pA in a loop closed by a
+follower from its drain. The small-signal resistance is 14 Tohm at typical,
+29 Tohm at slow and 3.4 Tohm at fast (row pr_tohm). At 70 C the p+
+junctions of the floating gate set a floor near 6 Tohm.
+
+While RST_N is low a switch in issel_bias pulls VPR to VSS, so every
+pseudo-resistor conducts fully and every floating gate settles on its input
+within a fraction of a millisecond. Hold RST_N low for at least 20 ms after
+power-up.
+
+Gain stage
+----------
+
+issel_gmsw has nine units per side: one always on the output, groups of 1,
+2 and 4 steered by EN0, EN1 and EN2, and one always dumping so that the
+dump cascodes stay biased at code 11. Its CA and CB are scaled by 9/6 with
+its gate load, so its alpha equals the load OTA's. It drives two issel_ota
+loads in unity feedback, so the gain is n/2 with n = 1, 2, 4 or 8.
+
+Logic
+-----
+
+issel_ctrl synchronises S1 and S2 with two flip-flops each and loads
+EN = {S1 & S2, S2, S1 | S2} only when the synchronised pair has agreed on two
+successive edges. Yosys maps it onto sky130_fd_sc_hd, and the transient
+benches simulate those cells as transistors.
+
+Noise
+-----
+
+.. image:: noise.png
+
+The input-referred noise integrated from 10 to 70 Hz is 225 uV at typical,
+of which 147 uV comes from the first biquad, 134 uV from the second and
+104 uV from the gain stage; 195 uV is white, 111 uV flicker and under
+1 uV from the pseudo-resistors (noise bench, typical). ngspice has no
+periodic noise analysis, so the clocked logic is left out of this estimate.
+
+Start-up
+--------
+
+.. image:: startup.png
+
+From a supply ramp with every node at 0 V and RST_N released after 20 ms,
+the 26.5 Hz tone is within 1 dB of its final gain 66 ms after the ramp at
+all three corners (startup bench). The figure is resolved to one period of
+the tone.
+
+Changes from the plan
+---------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Reason
+   * - Pair wells tied to VDD instead of the common source
+     - With the wells at the source, the pair and its cascode shared
+       0.26 V at the fast corner, A was 42 and THD at the fast corner
+       -17.9 dB. Body effect adds the most source-gate voltage at the
+       fast corner, and the tail keeps 252 mV at the slow corner at 1.35 V.
+   * - Distributed gain: gm1 of the first biquad doubled by a second OTA,
+       two load OTAs in the gain stage
+     - The first cut measured 573 uV of noise at typical, above the 250 uV
+       that triggers the plan's fallback.
+   * - Pair units of 0.5/20 um (10 um2) instead of about 35 um2
+     - A 1 um unit gave A of 12 at the fast corner before the wells moved;
+       the mismatch rows now miss in 7 of 450 sample figures.
+   * - lvt pseudo-resistors with a replica loop instead of a diode replica
+     - The lvt device needs its gate above its source, which a diode cannot
+       produce.
+   * - RST_N input on issel_bias and issel_core
+     - The supply ramp couples into the floating gates through the
+       pair's gate-well capacitance; without a reset the fast corner took
+       over a second to start.
+   * - C1 and C2 return to VCM
+     - The biquad nodes then start near their operating point, instead of
+       slewing C2 from 0 V with a few nanoamps.
+   * - Tail currents of 22.2 nA (four units); Gm 3.07 nA/V instead of
+       2.9 nA/V
+     - The tail is made of whole 5.56 nA units; fc stays between 23.6 and
+       33.1 Hz.
+
+Records outside CI
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Command
+     - Result (typical corner)
+   * - Overload recovery: 100 mV at code 11 for 1 s, then 5 mV
+     - make overload
+     - Not recovered: the gain is -5.05 dB against 18.00 dB at the end of
+       the 1.5 s after the step. The clipped nodes drive the
+       pseudo-resistors out of their linear range, and the floating gates
+       return with R C of tens of seconds. Asserting RST_N restores them.
+   * - Floating-gate drift under a 75 mV tone at 30 Hz on issel_ota
+     - make longtone
+     - 9.2 mV after 10 s and 23.7 mV after 30 s, against 27 mV from the
+       DC estimate of the prdc bench.
+   * - Transient with the clock running for the whole record
+     - make tran-timing
+     - see the README's benchmark.
+
+Open items
+----------
+
+The rows that are not met and the parts not built yet are listed in
+``signoff/pending``. The pseudo-resistor's rectification under a long tone
+(row fg_rectify_mv) is the main one: a THD run that starts from the
+operating point does not see the 27 mV walk of the floating gate, so the
+thd row reads better than the filter will after tens of seconds of a large
+tone.
+
+The plots are written by ``doc/plots.py`` from the runs of ``make tt``.
