@@ -61,15 +61,15 @@ A = 762, and its input capacitance is 0.36 pF (ota bench, typical).
 The floating gate's DC level comes from a back-to-back pair of lvt
 pseudo-resistors to its own input, with their well at the pair's midpoint
 and their gate at VPR. issel_bias sets VPR from a replica of the
-pseudo-resistor, 7200 times wider, that carries 4.6 pA in a loop closed by a
+pseudo-resistor with 3600 times its W/L, which carries 4.6 pA in a loop closed by a
 follower from its drain. The small-signal resistance is 14 Tohm at typical,
 29 Tohm at slow and 3.4 Tohm at fast (row pr_tohm). At 70 C the p+
 junctions of the floating gate set a floor near 6 Tohm.
 
 While RST_N is low a switch in issel_bias pulls VPR to VSS, so every
-pseudo-resistor conducts fully and every floating gate settles on its input
-within a fraction of a millisecond. Hold RST_N low for at least 20 ms after
-power-up.
+pseudo-resistor conducts fully and ties its floating gate to its input. The
+start-up bench holds RST_N low for 20 ms after the supply ramp; shorter
+resets have not been simulated.
 
 Gain stage
 ----------

@@ -1,11 +1,11 @@
 Design review findings
 ======================
 
-The plan was reviewed before design by reading it against the
-specification, and a second reading added two cases. Each finding is kept
-here with the case that fails, its severity, what was done about it and the
-test or run that covers it. Runs are named by their signoff bench and
-corner. Every figure is from the schematic.
+Before design the plan was read against the specification for faults that
+a worked case could show, and a second reading added two cases. Each
+finding is kept here with the case that fails, its severity, what was done
+about it and the test or run that covers it. Runs are named by their
+signoff bench and corner. Every figure is from the schematic.
 
 .. list-table::
    :header-rows: 1

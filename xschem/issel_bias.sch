@@ -22,7 +22,7 @@ T {two units feed the replica} 560 550 0 0 0.3 0.3 {}
 T {lvt follower 1/16 from VCM, VRS sits one v_sg
 above VCM so VCM carries no dc} -100 1220 0 0 0.3 0.3 {}
 T {replica of the pseudo-resistor, lvt 360/4 in 36 fingers,
-7200 times its W/L} 460 1220 0 0 0.3 0.3 {}
+3600 times its W/L} 460 1220 0 0 0.3 0.3 {}
 T {follower 20/1 from RD to RG closes the loop,
 regular vt keeps RD in range at every corner} 460 1650 0 0 0.3 0.3 {}
 T {two units feed RG} 1020 1220 0 0 0.3 0.3 {}

@@ -103,3 +103,21 @@ read_slang, and the SKY130 PDK under `$PDK_ROOT`. Python packages
 
 Times on this machine (2 cores are allotted, 8 threads visible), one
 ngspice thread per run.
+
+| Run | Wall | CPU |
+|---|---|---|
+| `.ci/run` on a clean clone, empty HOME | 501 s | 3300 s user |
+
+CPU time of each bench at the typical corner (`signoff sim ... --corner tt
+--samples 0`, one run at a time):
+
+| Bench | CPU (s) | Bench | CPU (s) |
+|---|---|---|---|
+| ac (four codes) | 23.9 | tran | 39.6 |
+| thd | 43.8 | stab | 18.2 |
+| noise | 8.6 | startup | 82.2 |
+| ota | 3.3 | fgdc | 1.9 |
+| power (clock running, 10 ms) | 141.0 | prdc | 70.0 |
+
+The mismatch rows multiply the ac bench by 90 and the ota bench by 30,
+which is most of the CI time.
