@@ -165,7 +165,8 @@ Records outside CI
        DC estimate of the prdc bench.
    * - Transient with the clock running for the whole record
      - make tran-timing
-     - see the README's benchmark.
+     - 3743 s of CPU against 46.9 s with the clock held; the gain at
+       26.5 Hz reads 6.30 dB against 6.15 dB.
 
 Open items
 ----------

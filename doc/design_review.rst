@@ -83,7 +83,8 @@ signoff bench and corner. Every figure is from the schematic.
      - A clock running through whole transients costs hours of CPU time.
      - serious
      - The clock toggles only while the code loads after RST_N in tran and
-       startup.
+       startup. The tran run at typical takes 46.9 s of CPU this way and
+       3743 s with the clock running throughout.
      - make tran-timing, recorded in the README.
    * - R10
      - Independent synchronisers pass an intermediate code between 01 and

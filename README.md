@@ -121,3 +121,8 @@ CPU time of each bench at the typical corner (`signoff sim ... --corner tt
 
 The mismatch rows multiply the ac bench by 90 and the ota bench by 30,
 which is most of the CI time.
+
+The tran bench holds the clock once the code has loaded. `make tran-timing`
+runs it at the typical corner both ways: 46.9 s of CPU with the clock held
+and 3743 s with the 32.768 kHz clock running for the whole 0.3 s record. The
+gain at 26.5 Hz reads 6.15 dB and 6.30 dB.
