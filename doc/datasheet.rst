@@ -63,8 +63,10 @@ pseudo-resistors to its own input, with their well at the pair's midpoint
 and their gate at VPR. issel_bias sets VPR from a replica of the
 pseudo-resistor with 3600 times its W/L, which carries 4.6 pA in a loop closed by a
 follower from its drain. The small-signal resistance is 14 Tohm at typical,
-29 Tohm at slow and 3.4 Tohm at fast (row pr_tohm). At 70 C the p+
-junctions of the floating gate set a floor near 6 Tohm.
+29 Tohm at slow and 3.4 Tohm at fast (row pr_tohm of the ota bench). At 70 C
+the leakage of the p+ junctions at the floating gate and the midpoint adds a
+conductance that no gate bias removes, which is why the fast corner reads
+lowest.
 
 While RST_N is low a switch in issel_bias pulls VPR to VSS, so every
 pseudo-resistor conducts fully and ties its floating gate to its input. The
@@ -99,6 +101,14 @@ of which 147 uV comes from the first biquad, 134 uV from the second and
 1 uV from the pseudo-resistors (noise bench, typical). ngspice has no
 periodic noise analysis, so the clocked logic is left out of this estimate.
 
+Stability
+---------
+
+The stab bench opens five loops by double injection: the gm2 loop and the
+two-integrator loop of each biquad, and the two load OTAs of the gain stage
+at code 00. The worst phase margin is 86.8 deg at typical, in the second
+biquad's two-integrator loop.
+
 Start-up
 --------
 
@@ -119,16 +129,17 @@ Changes from the plan
      - Reason
    * - Pair wells tied to VDD instead of the common source
      - With the wells at the source, the pair and its cascode shared
-       0.26 V at the fast corner, A was 42 and THD at the fast corner
-       -17.9 dB. Body effect adds the most source-gate voltage at the
+       0.26 V at the fast corner, and a sign-off run of that design read A
+       of 42 and a fast-corner THD of -17.9 dB. Body effect adds the most source-gate voltage at the
        fast corner, and the tail keeps 252 mV at the slow corner at 1.35 V.
    * - Distributed gain: gm1 of the first biquad doubled by a second OTA,
        two load OTAs in the gain stage
-     - The first cut measured 573 uV of noise at typical, above the 250 uV
-       that triggers the plan's fallback.
+     - The noise bench read 573 uV at typical on the first cut, above the
+       250 uV that triggers the plan's fallback.
    * - Pair units of 0.5/20 um (10 um2) instead of about 35 um2
-     - A 1 um unit gave A of 12 at the fast corner before the wells moved;
-       the mismatch rows now miss in 7 of 450 sample figures.
+     - A 1 um unit gave A of 12 at the fast corner while the wells were at
+       the source. With the wells at VDD the wider unit has not been tried
+       again; the mismatch rows now miss in 7 of 450 sample figures.
    * - lvt pseudo-resistors with a replica loop instead of a diode replica
      - The lvt device needs its gate above its source, which a diode cannot
        produce.
@@ -163,6 +174,12 @@ Records outside CI
      - make longtone
      - 9.2 mV after 10 s and 23.7 mV after 30 s, against 27 mV from the
        DC estimate of the prdc bench.
+   * - Crossings: fast and hot at 1.35 V, slow and cold
+     - make crossings
+     - At the fast corner at 1.35 V, A is 326, fc 31.5 Hz and step_11
+       17.57 dB; at the slow corner (1.35 V, 0 C) A is 914 and the tail
+       keeps 252 mV. The MIM corner against the transistor corner has not
+       been run.
    * - Transient with the clock running for the whole record
      - make tran-timing
      - 3743 s of CPU against 46.9 s with the clock held; the gain at

@@ -22,7 +22,8 @@ signoff bench and corner. Every figure is from the schematic.
        2.4 dB.
      - blocking
      - Cascoded output units and NMOS mirror. With the pair's wells at VDD,
-       A is 762 at typical and 326 at the fast corner at 1.35 V.
+       A is 762 at typical (ota bench) and 326 at the fast corner at 1.35 V
+       (make crossings).
      - Row gain_a of the ota bench at every corner; the ac bench at every
        code.
    * - R2
@@ -37,8 +38,10 @@ signoff bench and corner. Every figure is from the schematic.
      - Mismatch of 2.5 % per OTA fails the gain rows in most 90-sample sets.
      - blocking
      - Pair units, mirror and tail built from matched unit devices. The
-       units are 10 um2 instead of the 35 um2 of the plan, because the
-       fast corner needs the narrower unit.
+       units are 10 um2 instead of the 35 um2 of the plan; the narrow unit
+       was chosen for the fast corner while the wells were at the source,
+       and the wider unit has not been tried since. gain_00 and step_11
+       miss in 2 and 5 of 90 samples.
      - Row ota_gm_mc, 30 samples of gm_nav at typical; the mismatch rows of
        the ac bench at 1.35 V.
    * - R4
@@ -50,9 +53,10 @@ signoff bench and corner. Every figure is from the schematic.
    * - R5
      - White noise exceeds the budget at the corners.
      - serious
-     - The first cut measured 573 uV at typical, so the distributed-gain
-       fallback was taken and the NMOS mirrors grew to 16/20. Noise is now
-       224 uV at typical; the split is printed by block and kind.
+     - The noise bench read 573 uV at typical on the first cut, so the
+       distributed-gain fallback was taken and the NMOS mirrors grew to
+       16/20. Noise is now 225 uV at typical; the split is printed by block
+       and kind.
      - noise bench at every corner.
    * - R6
      - A zero-bias pseudo-resistor leaves the floating gate to junction

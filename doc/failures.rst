@@ -2,8 +2,10 @@ Design failures
 ===============
 
 Each entry is a failure met while the first cut was designed, with its cause
-and the fix that went into the circuit or the benches. Figures are from the
-schematic at the typical corner unless an entry names another.
+and the fix that went into the circuit or the benches. Figures are from
+ngspice runs of the schematic as it stood when the failure was met, at the
+typical corner unless an entry names another; those runs are not kept, and
+the figures of the current design are in the README.
 
 Mirror legs drawn as summed widths
 ----------------------------------
@@ -125,3 +127,17 @@ input of issel_bias pulls the pseudo-resistor gates to VSS, which ties every
 floating gate to its own input while the chip is in reset; the start-up
 bench holds RST_N low for 20 ms. Start-up now settles in 66 ms at all three
 corners.
+
+Operating point of mismatch samples
+-----------------------------------
+Two of the 90 mismatch samples of the ac bench at 1.35 V ran out of Newton
+iterations in true gmin stepping and fell back to the transient operating
+point, so their runs failed. Raising itl1 from 100 to 500 in the sign-off
+options lets every sample converge.
+
+Loop-gain formula
+-----------------
+The first stab post took the current-injection ratio of the double-injection
+method with the wrong sign. On a loop whose forward side is loaded by 30 kohm
+it read 1.21 where the return ratio is 0.69. A synthetic loop with a finite
+load now checks the formula in tests/test_stab.py.

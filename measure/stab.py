@@ -3,7 +3,7 @@ import numpy as np
 from measure.raw import MeasureError, read
 from measure.script import run
 
-LOOPS = ("gm2", "twoint", "load")
+LOOPS = ("gm2", "twoint", "gm2_2", "twoint_2", "load")
 VECTORS = ["v(va)", "v(vb)", "i(ivi)"]
 
 

@@ -8,14 +8,15 @@ T {mirror unit pfet 1.5/6 at 5.56 nA, legs are parallel units because narrow
 devices carry more current per width (sum of widths is not a ratio)} -100 -170 0 0 0.3 0.3 {}
 T {master diode,
 nine units (50 nA)} -100 -100 0 0 0.3 0.3 {}
-T {filter tails, four units each (22.2 nA, Gm 2.8 nA/V), T0 eight for the two input transconductors} 240 -100 0 0 0.3 0.3 {}
+T {filter tails, four units each (22.2 nA, Gm 3.07 nA/V), T0 eight for the two input transconductors} 240 -100 0 0 0.3 0.3 {}
 T {gmsw tail, 18 units
 (9 per side)} 2540 -100 0 0 0.3 0.3 {}
 T {load ota tails,
 24 units for two loads} 2820 -100 0 0 0.3 0.3 {}
 T {estimated wire load, 20 fF on every output} -100 170 0 0 0.3 0.3 {}
-T {nmos reference 2/8} -100 520 0 0 0.3 0.3 {}
-T {cascode bias diode 0.42/8} 180 520 0 0 0.3 0.3 {}
+T {nmos reference 2/8, long for matching with the 2/8 sinks NC and NS} -100 520 0 0 0.3 0.3 {}
+T {cascode bias diode 0.42/8, narrow and long so VBNC
+sits one large v_gs up for the mirror cascodes} 180 520 0 0 0.3 0.3 {}
 T {pair replica: ru lvt 2/20, well at VDD, at the pair's current density gives the common source,
 rd lvt 0.42/10 sets VBPC for about 0.2 V of pair v_sd at typical} 560 480 0 0 0.3 0.3 {}
 T {two units feed the replica} 560 550 0 0 0.3 0.3 {}
@@ -26,8 +27,8 @@ T {replica of the pseudo-resistor, lvt 360/4 in 36 fingers,
 T {follower 20/1 from RD to RG closes the loop,
 regular vt keeps RD in range at every corner} 460 1650 0 0 0.3 0.3 {}
 T {two units feed RG} 1020 1220 0 0 0.3 0.3 {}
-T {lvt diode 1/16 matched to the follower,
-shifts RG down by the same v_sg to VPR} 1300 1220 0 0 0.3 0.3 {}
+T {lvt diode 1/16 matched to the follower, shifts RG down by the
+same v_sg to VPR; NS 2/8 sinks one unit so both carry 5.56 nA} 1300 1220 0 0 0.3 0.3 {}
 T {replica current 5.56 nA / 20 / 20 * 1/3 = 4.6 pA,
 unit devices so the ratio holds at every corner} -100 2020 0 0 0.3 0.3 {}
 N -40 0 -20 0 {lab=IREF}
@@ -857,8 +858,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1080 2350 0 0 {name=l123 sig_type=std_logic lab=NM}
 C {devices/lab_pin.sym} 1140 2300 0 1 {name=l124 sig_type=std_logic lab=RD}
 C {devices/lab_pin.sym} 1140 2400 0 1 {name=l125 sig_type=std_logic lab=VSS}
-T {reset: an active-low RST_N pulls the pseudo-resistor gates to VSS,
-so every floating gate settles on its own input before release} 2400 1280 0 0 0.3 0.3 {}
+T {reset: an active-low RST_N pulls the pseudo-resistor gates to VSS, so every
+floating gate settles on its own input before release; inverter 0.42/0.5 and
+switch 1/0.5, far stronger than the 5.56 nA that drives VPR} 2400 1280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 1400 0 0 {name=RIP
 W=0.42
 L=0.5

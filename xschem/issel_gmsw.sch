@@ -20,10 +20,10 @@ T {always dumping, keeps the dump
 nodes biased at code 11} 2380 170 0 0 0.3 0.3 {}
 T {steering switches lvt 1/0.5, strongly on at v_sg 0.7 V,
 negligible off leakage at nA} -100 470 0 0 0.3 0.3 {}
-T {enable inverters 0.42/0.5} -100 970 0 0 0.3 0.3 {}
+T {enable inverters 0.42/0.5, they drive only switch gates} -100 970 0 0 0.3 0.3 {}
 T {cascodes lvt 64/4, low v_sg at 8 units (44 nA)
 keeps the pair out of triode} -100 1470 0 0 0.3 0.3 {}
-T {dump cascodes lvt 10/4} 660 1470 0 0 0.3 0.3 {}
+T {dump cascodes lvt 10/4, hold the dump drains at the output drain voltage} 660 1470 0 0 0.3 0.3 {}
 T {mirror cascodes 160/1, low v_gs keeps the mirror v_ds up at 44 nA} -100 1770 0 0 0.3 0.3 {}
 T {mirror 64/20 for 44 nA in subthreshold, area for flicker} 660 1770 0 0 0.3 0.3 {}
 T {pseudo-resistors as in issel_ota} -100 2070 0 0 0.3 0.3 {}

@@ -7,7 +7,7 @@ after it gives 0, 6, 12 or 18 dB from the S1 and S2 pins. Every
 transconductor is a PMOS current-division OTA whose pair sits on two
 floating gates, each driven through a 1/9 MIM divider and held at its
 input's DC level by a gate-biased pseudo-resistor. The filter draws 0.79 uW
-from 1.5 V.
+from 1.5 V (power bench, typical corner).
 
 ```
              biquad 1 (gm1 doubled)     biquad 2                gain stage
@@ -44,7 +44,7 @@ R and C.
 | noise, 10 to 70 Hz | at most 300 uV | 223 | 225 | 231 | noise |
 | power | at most 3.5 uW | | 0.79 | | power |
 | function (26.5 Hz gain at code 01) | 4 to 8 dB | 6.07 | 6.15 | 5.99 | tran |
-| stability | at least 60 deg | 86.9 | 86.9 | 86.9 | stab |
+| stability | at least 60 deg | 86.8 | 86.8 | 86.7 | stab |
 | startup | at most 1000 ms | 66 | 66 | 66 | startup |
 | gain_a | at least 300 | 914 | 762 | 509 | ota |
 | tail_vsd_mv at 1.35 V | at least 150 mV | 252 | 371 | 515 | ota |
@@ -114,7 +114,7 @@ CPU time of each bench at the typical corner (`signoff sim ... --corner tt
 | Bench | CPU (s) | Bench | CPU (s) |
 |---|---|---|---|
 | ac (four codes) | 23.9 | tran | 39.6 |
-| thd | 43.8 | stab | 18.2 |
+| thd | 43.8 | stab | 33.4 |
 | noise | 8.6 | startup | 82.2 |
 | ota | 3.3 | fgdc | 1.9 |
 | power (clock running, 10 ms) | 141.0 | prdc | 70.0 |
