@@ -106,7 +106,7 @@ ngspice thread per run.
 
 | Run | Wall | CPU |
 |---|---|---|
-| `.ci/run` on a clean clone, empty HOME | 529 s | 3537 s user |
+| `.ci/run` on a clean clone, empty HOME | 510 s | 3418 s user |
 
 CPU time of each bench at the typical corner (`signoff sim ... --corner tt
 --samples 0`, one run at a time):
