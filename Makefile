@@ -18,10 +18,16 @@ include mk/cells.mk
 include mk/logic.mk
 
 # typical-corner benches and their table
+# a bench that misses or fails is listed at the end and does not stop the others
 tt: all
-	@for bench in $(BENCHES); do \
-		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
-	done
+	@failed=""; \
+	for bench in $(BENCHES); do \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then \
+		echo "missed or failed at tt:$$failed"; \
+		exit 1; \
+	fi
 
 test: deps
 	$(PYTHON) -m pytest -q
@@ -56,10 +62,21 @@ tran-timing: all build/tran_clock.sp
 	/usr/bin/time -f "tran, clock held: %U s user" $(SIGNOFF) sim $(CONFIG) tran --corner tt --samples 0
 	/usr/bin/time -f "tran, clock running: %U s user" $(SIGNOFF) sim runs/long.toml tran_clock --corner tt --samples 0
 
+# short benches at the crossings of runs/crossings.toml, each run in its own folder
+CROSSINGS := slow_cold fast_hot_low_supply fast_high_passives slow_low_passives
+
 crossings: all
-	$(SIGNOFF) sim $(CONFIG) ota --corner fast --samples 0 --at vdd=1.35
-	$(SIGNOFF) sim $(CONFIG) ac --corner fast --samples 0 --at vdd=1.35
-	$(SIGNOFF) sim $(CONFIG) ota --corner slow --samples 0
+	@failed=""; \
+	for corner in $(CROSSINGS); do \
+		for bench in ota ac; do \
+			$(SIGNOFF) sim runs/crossings.toml $$bench --corner $$corner --samples 0 \
+				--out build/crossings/$$bench.$$corner || failed="$$failed $$bench.$$corner"; \
+		done; \
+	done; \
+	if [ -n "$$failed" ]; then \
+		echo "failed crossings:$$failed"; \
+		exit 1; \
+	fi
 
 # datasheet plots, from the runs of make tt
 .PHONY: plots

@@ -1,5 +1,6 @@
 * issel_core input-referred noise at code 00, with its split by block and kind
 .include spice/issel_biquad.spice
+.include spice/issel_biquad_caps.spice
 .include spice/issel_gain.spice
 .include spice/issel_core.spice
 

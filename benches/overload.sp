@@ -1,5 +1,6 @@
 * issel_core overload recovery: 100 mV at code 11 for 1 s, then a 5 mV tone
 .include spice/issel_biquad.spice
+.include spice/issel_biquad_caps.spice
 .include spice/issel_gain.spice
 .include spice/issel_core.spice
 

@@ -1,5 +1,6 @@
 * issel supply power with the clock running
 .include spice/issel_biquad.spice
+.include spice/issel_biquad_caps.spice
 .include spice/issel_gain.spice
 .include spice/issel_core.spice
 .include spice/issel.spice

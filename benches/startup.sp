@@ -1,5 +1,6 @@
 * issel start-up: supply ramp from every node at 0 V, 26.5 Hz tone, code 01 through the logic
 .include spice/issel_biquad.spice
+.include spice/issel_biquad_caps.spice
 .include spice/issel_gain.spice
 .include spice/issel_core.spice
 .include spice/issel.spice

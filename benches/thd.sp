@@ -1,5 +1,6 @@
 * issel_core harmonic distortion: 75 mV peak at 30 Hz, code 00
 .include spice/issel_biquad.spice
+.include spice/issel_biquad_caps.spice
 .include spice/issel_gain.spice
 .include spice/issel_core.spice
 

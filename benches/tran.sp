@@ -1,5 +1,6 @@
 * issel in transient: 26.5 Hz tone with a 1 kHz interferer, code 01 loaded through the logic
 .include spice/issel_biquad.spice
+.include spice/issel_biquad_caps.spice
 .include spice/issel_gain.spice
 .include spice/issel_core.spice
 .include spice/issel.spice

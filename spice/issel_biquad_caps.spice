@@ -1,0 +1,55 @@
+* issel_biquad_caps: C1 at BP and C2 at LP, both returned to VCM, and the wiring of both nodes
+.subckt issel_biquad_caps BP LP VCM VSS
+* c1 is the 4 pF node total less three OTA inputs of CA(1 - alpha) = 0.35 pF and 60 fF of wiring
+XC1_1 BP VCM sky130_fd_pr__cap_mim_m3_1 W=19 L=19
+XC1_2 BP VCM sky130_fd_pr__cap_mim_m3_1 W=19 L=19
+XC1_3 BP VCM sky130_fd_pr__cap_mim_m3_1 W=19 L=19
+XC1_4 BP VCM sky130_fd_pr__cap_mim_m3_1 W=19 L=19
+
+* c2 is the 74 pF node total less one OTA input and wiring
+XC2_1 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_2 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_3 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_4 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_5 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_6 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_7 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_8 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_9 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_10 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_11 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_12 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_13 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_14 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_15 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_16 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_17 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_18 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_19 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_20 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_21 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_22 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_23 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_24 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_25 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_26 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_27 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_28 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_29 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_30 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_31 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_32 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_33 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_34 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_35 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_36 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_37 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_38 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_39 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_40 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_41 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
+* wiring
+CWB BP VSS 30f
+CWL LP VSS 30f
+.ends
