@@ -5,17 +5,18 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := python3
 CONFIG := signoff/issel.toml
-BENCHES := ac thd noise ota power tran stab startup fgdc prdc
+BENCHES := ac thd noise ota power tran stab startup fgdc prwalk reset
 
 .PHONY: all deps check test signoff tt clean
 
-all: deps cells logic
+all: deps cells logic layout
 
 deps:
 	.ci/deps
 
 include mk/cells.mk
 include mk/logic.mk
+include mk/layout.mk
 
 # typical-corner benches and their table
 # a bench that misses or fails is listed at the end and does not stop the others
@@ -34,6 +35,7 @@ test: deps
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/issel_ota.toml
 
 # what CI runs
 check: all test signoff
@@ -51,6 +53,13 @@ overload: all
 
 longtone: all
 	$(SIGNOFF) sim runs/long.toml longtone --corner tt --samples 0
+
+# output current of issel_gmsw at each code, every corner
+.PHONY: gmsw-dc
+gmsw-dc: deps cells
+	@status=0; for corner in tt slow fast; do \
+		$(SIGNOFF) sim runs/gmsw.toml gmsw_dc --corner $$corner --samples 0 --out build/gmsw_dc/$$corner || status=1; \
+	done; exit $$status
 
 # the same transient with the clock left running for the whole record
 build/tran_clock.sp: benches/tran.sp

@@ -7,11 +7,11 @@ BIREF iref 0 I=50n*(temper+273.15)/300.15
 RIREF iref 0 1G
 CIREF iref 0 0.2p
 
-XBIAS vdd 0 iref vcm t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vbpc vbnc vpr vdd issel_bias
+XBIAS vdd 0 iref vcm t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vbpc vbnc vpr vpr2 issel_bias
 
 VIN ins vcms SIN(0 75m 30)
 RIN ins inp 10k
-XDUT vdd 0 t1 inp out vcm vbpc vbnc vpr out issel_ota
+XDUT vdd 0 t1 inp out vcm vbpc vbnc vpr vpr2 vdd out issel_ota
 CL out 0 4p
 
 .control

@@ -9,14 +9,14 @@ BIREF iref 0 I=50n*(temper+273.15)/300.15
 RIREF iref 0 1G
 CIREF iref 0 0.2p
 
-XBIAS vdd 0 iref vcm t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vbpc vbnc vpr vdd issel_bias
+XBIAS vdd 0 iref vcm t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vbpc vbnc vpr vpr2 issel_bias
 
 * input through the source impedance
 VIN ins vcms dc 0 ac 1
 RIN ins inp 10k
 
 * the loop is closed at DC through LF and opened in AC by CF and CSC
-XDUT vdd 0 t1 inp inn vcm vbpc vbnc vpr out issel_ota
+XDUT vdd 0 t1 inp inn vcm vbpc vbnc vpr vpr2 vdd out issel_ota
 LF out inn 1e12
 CF inn vcm 1
 VSC out sc dc 0 ac 0

@@ -10,30 +10,30 @@ BIREF iref 0 I=50n*(temper+273.15)/300.15
 RIREF iref 0 1G
 CIREF iref 0 0.2p
 
-XBIAS vdd 0 iref vcm t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vbpc vbnc vpr vdd issel_bias
+XBIAS vdd 0 iref vcm t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vbpc vbnc vpr vpr2 issel_bias
 
 VIN ins vcms dc 0
 RIN ins in 10k
 
 * spice/issel_biquad.spice with gm2 and gm4 fed back from B1 and B2, so
 * that probes can open both loops
-.subckt stab_biquad VDD VSS T1 T2 T3 T4 VBPC VBNC VPR IN VCM BP LP B1 B2
-XGM1 VDD VSS T1 IN VCM VCM VBPC VBNC VPR BP issel_ota
-XGM2 VDD VSS T2 VCM B1 VCM VBPC VBNC VPR BP issel_ota
-XGM3 VDD VSS T3 BP VCM VCM VBPC VBNC VPR LP issel_ota
-XGM4 VDD VSS T4 VCM B2 VCM VBPC VBNC VPR BP issel_ota
+.subckt stab_biquad VDD VSS T1 T2 T3 T4 VBPC VBNC VPR VPR2 RST_N IN VCM BP LP B1 B2
+XGM1 VDD VSS T1 IN VCM VCM VBPC VBNC VPR VPR2 RST_N BP issel_ota
+XGM2 VDD VSS T2 VCM B1 VCM VBPC VBNC VPR VPR2 RST_N BP issel_ota
+XGM3 VDD VSS T3 BP VCM VCM VBPC VBNC VPR VPR2 RST_N LP issel_ota
+XGM4 VDD VSS T4 VCM B2 VCM VBPC VBNC VPR VPR2 RST_N BP issel_ota
 XCAPS BP LP VCM VSS issel_biquad_caps
 .ends
 
 * the filter as in spice/issel_core.spice, with the second input transconductor
-XBQ1 vdd 0 t0 t1 t2 t3 vbpc vbnc vpr in vcm bp1 lp1 b1 b2 stab_biquad
-XGM1B vdd 0 t0 in vcm vcm vbpc vbnc vpr bp1 issel_ota
-XBQ2 vdd 0 t4 t5 t6 t7 vbpc vbnc vpr bp1 vcm bp2 lp2 b3 b4 stab_biquad
+XBQ1 vdd 0 t0 t1 t2 t3 vbpc vbnc vpr vpr2 vdd in vcm bp1 lp1 b1 b2 stab_biquad
+XGM1B vdd 0 t0 in vcm vcm vbpc vbnc vpr vpr2 vdd bp1 issel_ota
+XBQ2 vdd 0 t4 t5 t6 t7 vbpc vbnc vpr vpr2 vdd bp1 vcm bp2 lp2 b3 b4 stab_biquad
 
 * gain stage at code 00, both loads fed back through probe 5
-XSW vdd 0 t8 bp2 vcm vcm vbpc vbnc vpr out 0 0 0 issel_gmsw
-XLD1 vdd 0 t9 vcm b5 vcm vbpc vbnc vpr out issel_ota
-XLD2 vdd 0 t9 vcm b5 vcm vbpc vbnc vpr out issel_ota
+XSW vdd 0 t8 bp2 vcm vcm vbpc vbnc vpr vpr2 vdd out 0 0 0 issel_gmsw
+XLD1 vdd 0 t9 vcm b5 vcm vbpc vbnc vpr vpr2 vdd out issel_ota
+XLD2 vdd 0 t9 vcm b5 vcm vbpc vbnc vpr vpr2 vdd out issel_ota
 CL out 0 2p
 
 * probes: VI from the return side to the loop input, II into the loop input

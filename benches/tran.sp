@@ -36,6 +36,9 @@ RCLK clkd clk 1k
 XDUT vdd 0 iref in vcm s1 s2 clk rst_n out issel
 CL out 0 2p
 
+* the logic switches under gear: with trapezoidal steps the EN0 flop of issel_ctrl
+* failed to load, which tighter reltol and gear both cure
+.option method=gear
 .control
 save v(out) v(in) v(xdut.en0) v(xdut.en1) v(xdut.en2)
 tran 20u 0.3 0 50u

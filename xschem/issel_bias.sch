@@ -858,12 +858,12 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1080 2350 0 0 {name=l123 sig_type=std_logic lab=NM}
 C {devices/lab_pin.sym} 1140 2300 0 1 {name=l124 sig_type=std_logic lab=RD}
 C {devices/lab_pin.sym} 1140 2400 0 1 {name=l125 sig_type=std_logic lab=VSS}
-T {reset: an active-low RST_N pulls the pseudo-resistor gates to VSS, so every
-floating gate settles on its own input before release; inverter 0.42/0.5 and
-switch 1/0.5, far stronger than the 5.56 nA that drives VPR} 2400 1280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 1400 0 0 {name=RIP
-W=0.42
-L=0.5
+T {second replica for VPR2, a copy of the loop above with VPR in place of VCM: VPR2 - VPR equals
+VPR - VCM, the gate-to-well voltage of the main pseudo-resistors, so the pairs that hold their
+gates at dc conduct like them at every corner} 2340 1250 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1550 0 0 {name=BP2
+W=1.5
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -875,31 +875,103 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2520 1370 0 1 {name=lrst1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2480 1400 0 0 {name=lrst2 sig_type=std_logic lab=RST_N}
-C {devices/lab_pin.sym} 2520 1430 0 1 {name=lrst3 sig_type=std_logic lab=RST}
-C {devices/lab_pin.sym} 2520 1400 0 1 {name=lrst4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 1500 0 0 {name=RIN
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2520 1470 0 1 {name=lrst5 sig_type=std_logic lab=RST}
-C {devices/lab_pin.sym} 2480 1500 0 0 {name=lrst6 sig_type=std_logic lab=RST_N}
-C {devices/lab_pin.sym} 2520 1530 0 1 {name=lrst7 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2520 1500 0 1 {name=lrst8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1500 0 0 {name=RSW
+C {devices/lab_pin.sym} 2420 1580 0 1 {name=l951 sig_type=std_logic lab=VRS2}
+C {devices/lab_pin.sym} 2380 1550 0 0 {name=l952 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 2420 1520 0 1 {name=l953 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2420 1550 0 1 {name=l954 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2680 1550 0 0 {name=PA2
 W=1
-L=0.5
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2700 1580 0 1 {name=l955 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2660 1550 0 0 {name=l956 sig_type=std_logic lab=VPR}
+C {devices/lab_pin.sym} 2700 1520 0 1 {name=l957 sig_type=std_logic lab=VRS2}
+C {devices/lab_pin.sym} 2700 1550 0 1 {name=l958 sig_type=std_logic lab=VRS2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2960 1550 0 0 {name=PR2
+W=360
+L=4
+nf=36
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2980 1580 0 1 {name=l959 sig_type=std_logic lab=RD2}
+C {devices/lab_pin.sym} 2940 1550 0 0 {name=l960 sig_type=std_logic lab=RG2}
+C {devices/lab_pin.sym} 2980 1520 0 1 {name=l961 sig_type=std_logic lab=VRS2}
+C {devices/lab_pin.sym} 2980 1550 0 1 {name=l962 sig_type=std_logic lab=VRS2}
+C {sky130_fd_pr/pfet_01v8.sym} 3240 1550 0 0 {name=PF2
+W=20
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3260 1580 0 1 {name=l963 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3220 1550 0 0 {name=l964 sig_type=std_logic lab=RD2}
+C {devices/lab_pin.sym} 3260 1520 0 1 {name=l965 sig_type=std_logic lab=RG2}
+C {devices/lab_pin.sym} 3260 1550 0 1 {name=l966 sig_type=std_logic lab=RG2}
+C {sky130_fd_pr/pfet_01v8.sym} 3520 1550 0 0 {name=BG2[2:1]
+W=1.5
+L=6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3540 1580 0 1 {name=l967 sig_type=std_logic lab=RG2}
+C {devices/lab_pin.sym} 3500 1550 0 0 {name=l968 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 3540 1520 0 1 {name=l969 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3540 1550 0 1 {name=l970 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3800 1550 0 0 {name=PB2
+W=1
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3820 1580 0 1 {name=l971 sig_type=std_logic lab=VPR2}
+C {devices/lab_pin.sym} 3780 1550 0 0 {name=l972 sig_type=std_logic lab=VPR2}
+C {devices/lab_pin.sym} 3820 1520 0 1 {name=l973 sig_type=std_logic lab=RG2}
+C {devices/lab_pin.sym} 3820 1550 0 1 {name=l974 sig_type=std_logic lab=RG2}
+C {sky130_fd_pr/nfet_01v8.sym} 4080 1550 0 0 {name=NS2
+W=2
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -911,8 +983,33 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2720 1470 0 1 {name=lrst9 sig_type=std_logic lab=VPR}
-C {devices/lab_pin.sym} 2680 1500 0 0 {name=lrst10 sig_type=std_logic lab=RST}
-C {devices/lab_pin.sym} 2720 1530 0 1 {name=lrst11 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2720 1500 0 1 {name=lrst12 sig_type=std_logic lab=VSS}
-C {devices/ipin.sym} -400 330 0 0 {name=prst lab=RST_N}
+C {devices/lab_pin.sym} 4100 1520 0 1 {name=l975 sig_type=std_logic lab=VPR2}
+C {devices/lab_pin.sym} 4060 1550 0 0 {name=l976 sig_type=std_logic lab=NR}
+C {devices/lab_pin.sym} 4100 1580 0 1 {name=l977 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4100 1550 0 1 {name=l978 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4360 1550 0 0 {name=NO2
+W=1
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4380 1520 0 1 {name=l979 sig_type=std_logic lab=RD2}
+C {devices/lab_pin.sym} 4340 1550 0 0 {name=l980 sig_type=std_logic lab=NM}
+C {devices/lab_pin.sym} 4380 1580 0 1 {name=l981 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4380 1550 0 1 {name=l982 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4600 1550 0 0 {name=CWVPR2
+m=1
+value=20f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 4600 1520 0 1 {name=l983 sig_type=std_logic lab=VPR2}
+C {devices/lab_pin.sym} 4600 1580 0 1 {name=l984 sig_type=std_logic lab=VSS}
+C {devices/opin.sym} -400 330 0 0 {name=pvpr2 lab=VPR2}

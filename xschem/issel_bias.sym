@@ -28,6 +28,7 @@ L 4 120 60 140 60 {}
 L 4 120 80 140 80 {}
 L 4 120 100 140 100 {}
 L 4 120 120 140 120 {}
+L 4 120 140 140 140 {}
 L 4 -140 -80 -120 -80 {}
 B 5 -2.5 -172.5 2.5 -167.5 {name=VDD dir=inout}
 B 5 -2.5 167.5 2.5 172.5 {name=VSS dir=inout}
@@ -46,7 +47,7 @@ B 5 137.5 57.5 142.5 62.5 {name=T9 dir=out}
 B 5 137.5 77.5 142.5 82.5 {name=VBPC dir=out}
 B 5 137.5 97.5 142.5 102.5 {name=VBNC dir=out}
 B 5 137.5 117.5 142.5 122.5 {name=VPR dir=out}
-B 5 -142.5 -82.5 -137.5 -77.5 {name=RST_N dir=in}
+B 5 137.5 137.5 142.5 142.5 {name=VPR2 dir=out}
 T {VDD} 0 -145 0 0 0.2 0.2 {hcenter=true}
 T {VSS} 0 133 0 0 0.2 0.2 {hcenter=true}
 T {IREF} -115 -126 0 0 0.2 0.2 {}
@@ -64,6 +65,6 @@ T {T9} 115 54 0 1 0.2 0.2 {}
 T {VBPC} 115 74 0 1 0.2 0.2 {}
 T {VBNC} 115 94 0 1 0.2 0.2 {}
 T {VPR} 115 114 0 1 0.2 0.2 {}
-T {RST_N} -115 -86 0 0 0.2 0.2 {}
+T {VPR2} 115 134 0 1 0.2 0.2 {}
 T {@symname} 0 105 0 0 0.3 0.3 {hcenter=true}
 T {@name} 120 -170 0 1 0.2 0.2 {}

@@ -4,28 +4,28 @@ K {}
 V {}
 S {}
 E {}
-T {ca, cb: mim units 17.15 x 17.15 um, scaled by 9/6 with
-the gate load so alpha equals the load ota's} -60 -130 0 0 0.3 0.3 {}
+T {ca, cb: mim units 17.15 x 17.15 um, alpha 0.090 to 0.092
+with the gate load of nine 1.75/20 units} -60 -130 0 0 0.3 0.3 {}
 T {cb: nine equal units} 440 -130 0 0 0.3 0.3 {}
 T {estimated floating-gate
 wiring, 30 fF} 940 -130 0 0 0.3 0.3 {}
 T {estimated output
 wiring, 10 fF} 1360 -130 0 0 0.3 0.3 {}
-T {pair units lvt 0.5/20, wells at VDD, as in issel_ota} -100 130 0 0 0.3 0.3 {}
+T {pair units lvt 1.75/20, 35 um2 each for matching, wells at VDD} -100 130 0 0 0.3 0.3 {}
 T {always-on output unit} -100 170 0 0 0.3 0.3 {}
 T {EN0 group, one unit} 520 170 0 0 0.3 0.3 {}
 T {EN1 group, two units} 1140 170 0 0 0.3 0.3 {}
 T {EN2 group, four units} 1760 170 0 0 0.3 0.3 {}
-T {always dumping, keeps the dump
-nodes biased at code 11} 2380 170 0 0 0.3 0.3 {}
-T {steering switches lvt 1/0.5, strongly on at v_sg 0.7 V,
-negligible off leakage at nA} -100 470 0 0 0.3 0.3 {}
+T {always dumping, through its own cascode} 2380 170 0 0 0.3 0.3 {}
+T {steering switches nfet 0.42/1 at the cascode drains, on at v_gs of 0.9 V or more.
+nmos on VSS, since a pmos well tied to a dumping drain forward-biases OUT and MIR} -100 470 0 0 0.3 0.3 {}
 T {enable inverters 0.42/0.5, they drive only switch gates} -100 970 0 0 0.3 0.3 {}
-T {cascodes lvt 64/4, low v_sg at 8 units (44 nA)
-keeps the pair out of triode} -100 1470 0 0 0.3 0.3 {}
-T {dump cascodes lvt 10/4, hold the dump drains at the output drain voltage} 660 1470 0 0 0.3 0.3 {}
+T {unit cascodes lvt 8/4, one per group and scaled with it, so every pair unit
+sees the same drain voltage at every code (the density of 64/4 at 8 units)} -100 1470 0 0 0.3 0.3 {}
+T {ninth unit, same 8/4 cascode as every unit} 660 1470 0 0 0.3 0.3 {}
 T {mirror cascodes 160/1, low v_gs keeps the mirror v_ds up at 44 nA} -100 1770 0 0 0.3 0.3 {}
 T {mirror 64/20 for 44 nA in subthreshold, area for flicker} 660 1770 0 0 0.3 0.3 {}
+T {EN0, EN1, EN2 group cascodes, 8/4 per unit} 1220 1470 0 0 0.3 0.3 {}
 T {pseudo-resistors as in issel_ota} -100 2070 0 0 0.3 0.3 {}
 N 0 -50 0 -30 {lab=INP}
 N 0 30 0 50 {lab=FGP}
@@ -81,54 +81,6 @@ N 2720 300 2740 300 {lab=FGN}
 N 2780 250 2780 270 {lab=TAIL}
 N 2780 330 2780 350 {lab=XN}
 C {devices/lab_pin.sym} 2780 300 0 1 {name=lwell10 sig_type=std_logic lab=VDD}
-N -40 600 -20 600 {lab=EN0B}
-N 20 550 20 570 {lab=G0P}
-N 20 630 20 650 {lab=DP}
-N 20 570 20 600 {lab=G0P}
-N -40 800 -20 800 {lab=EN0}
-N 20 750 20 770 {lab=G0P}
-N 20 830 20 850 {lab=XP}
-N 20 770 20 800 {lab=G0P}
-N 240 600 260 600 {lab=EN0B}
-N 300 550 300 570 {lab=G0N}
-N 300 630 300 650 {lab=DN}
-N 300 570 300 600 {lab=G0N}
-N 240 800 260 800 {lab=EN0}
-N 300 750 300 770 {lab=G0N}
-N 300 830 300 850 {lab=XN}
-N 300 770 300 800 {lab=G0N}
-N 520 600 540 600 {lab=EN1B}
-N 580 550 580 570 {lab=G1P}
-N 580 630 580 650 {lab=DP}
-N 580 570 580 600 {lab=G1P}
-N 520 800 540 800 {lab=EN1}
-N 580 750 580 770 {lab=G1P}
-N 580 830 580 850 {lab=XP}
-N 580 770 580 800 {lab=G1P}
-N 800 600 820 600 {lab=EN1B}
-N 860 550 860 570 {lab=G1N}
-N 860 630 860 650 {lab=DN}
-N 860 570 860 600 {lab=G1N}
-N 800 800 820 800 {lab=EN1}
-N 860 750 860 770 {lab=G1N}
-N 860 830 860 850 {lab=XN}
-N 860 770 860 800 {lab=G1N}
-N 1080 600 1100 600 {lab=EN2B}
-N 1140 550 1140 570 {lab=G2P}
-N 1140 630 1140 650 {lab=DP}
-N 1140 570 1140 600 {lab=G2P}
-N 1080 800 1100 800 {lab=EN2}
-N 1140 750 1140 770 {lab=G2P}
-N 1140 830 1140 850 {lab=XP}
-N 1140 770 1140 800 {lab=G2P}
-N 1360 600 1380 600 {lab=EN2B}
-N 1420 550 1420 570 {lab=G2N}
-N 1420 630 1420 650 {lab=DN}
-N 1420 570 1420 600 {lab=G2N}
-N 1360 800 1380 800 {lab=EN2}
-N 1420 750 1420 770 {lab=G2N}
-N 1420 830 1420 850 {lab=XN}
-N 1420 770 1420 800 {lab=G2N}
 N -40 1100 -20 1100 {lab=EN0}
 N 20 1050 20 1070 {lab=VDD}
 N 20 1130 20 1150 {lab=EN0B}
@@ -185,22 +137,94 @@ N 1000 1900 1020 1900 {lab=MIR}
 N 1060 1850 1060 1870 {lab=YN}
 N 1060 1930 1060 1950 {lab=VSS}
 N 1060 1900 1060 1930 {lab=VSS}
-N -40 2200 -20 2200 {lab=VPR}
+N -40 2200 -20 2200 {lab=GP}
 N 20 2150 20 2170 {lab=MP}
 N 20 2230 20 2250 {lab=INP}
 N 20 2170 20 2200 {lab=MP}
-N 240 2200 260 2200 {lab=VPR}
+N 240 2200 260 2200 {lab=GP}
 N 300 2150 300 2170 {lab=MP}
 N 300 2230 300 2250 {lab=FGP}
 N 300 2170 300 2200 {lab=MP}
-N 520 2200 540 2200 {lab=VPR}
+N 520 2200 540 2200 {lab=GN}
 N 580 2150 580 2170 {lab=MN}
 N 580 2230 580 2250 {lab=INN}
 N 580 2170 580 2200 {lab=MN}
-N 800 2200 820 2200 {lab=VPR}
+N 800 2200 820 2200 {lab=GN}
 N 860 2150 860 2170 {lab=MN}
 N 860 2230 860 2250 {lab=FGN}
 N 860 2170 860 2200 {lab=MN}
+N -40 600 -20 600 {lab=EN0}
+N 20 550 20 570 {lab=MIR}
+N 20 630 20 650 {lab=H0P}
+N 20 600 120 600 {lab=VSS}
+N -40 800 -20 800 {lab=EN0B}
+N 20 750 20 770 {lab=H0P}
+N 20 830 20 850 {lab=VSS}
+N 20 800 120 800 {lab=VSS}
+N 240 600 260 600 {lab=EN0}
+N 300 550 300 570 {lab=OUT}
+N 300 630 300 650 {lab=H0N}
+N 300 600 400 600 {lab=VSS}
+N 240 800 260 800 {lab=EN0B}
+N 300 750 300 770 {lab=H0N}
+N 300 830 300 850 {lab=VSS}
+N 300 800 400 800 {lab=VSS}
+N 520 600 540 600 {lab=EN1}
+N 580 550 580 570 {lab=MIR}
+N 580 630 580 650 {lab=H1P}
+N 580 600 680 600 {lab=VSS}
+N 520 800 540 800 {lab=EN1B}
+N 580 750 580 770 {lab=H1P}
+N 580 830 580 850 {lab=VSS}
+N 580 800 680 800 {lab=VSS}
+N 800 600 820 600 {lab=EN1}
+N 860 550 860 570 {lab=OUT}
+N 860 630 860 650 {lab=H1N}
+N 860 600 960 600 {lab=VSS}
+N 800 800 820 800 {lab=EN1B}
+N 860 750 860 770 {lab=H1N}
+N 860 830 860 850 {lab=VSS}
+N 860 800 960 800 {lab=VSS}
+N 1080 600 1100 600 {lab=EN2}
+N 1140 550 1140 570 {lab=MIR}
+N 1140 630 1140 650 {lab=H2P}
+N 1140 600 1240 600 {lab=VSS}
+N 1080 800 1100 800 {lab=EN2B}
+N 1140 750 1140 770 {lab=H2P}
+N 1140 830 1140 850 {lab=VSS}
+N 1140 800 1240 800 {lab=VSS}
+N 1360 600 1380 600 {lab=EN2}
+N 1420 550 1420 570 {lab=OUT}
+N 1420 630 1420 650 {lab=H2N}
+N 1420 600 1520 600 {lab=VSS}
+N 1360 800 1380 800 {lab=EN2B}
+N 1420 750 1420 770 {lab=H2N}
+N 1420 830 1420 850 {lab=VSS}
+N 1420 800 1520 800 {lab=VSS}
+N 1280 1600 1300 1600 {lab=VBPC}
+N 1340 1550 1340 1570 {lab=G0P}
+N 1340 1630 1340 1650 {lab=H0P}
+N 1340 1570 1340 1600 {lab=G0P}
+N 1560 1600 1580 1600 {lab=VBPC}
+N 1620 1550 1620 1570 {lab=G0N}
+N 1620 1630 1620 1650 {lab=H0N}
+N 1620 1570 1620 1600 {lab=G0N}
+N 1840 1600 1860 1600 {lab=VBPC}
+N 1900 1550 1900 1570 {lab=G1P}
+N 1900 1630 1900 1650 {lab=H1P}
+N 1900 1570 1900 1600 {lab=G1P}
+N 2120 1600 2140 1600 {lab=VBPC}
+N 2180 1550 2180 1570 {lab=G1N}
+N 2180 1630 2180 1650 {lab=H1N}
+N 2180 1570 2180 1600 {lab=G1N}
+N 2400 1600 2420 1600 {lab=VBPC}
+N 2460 1550 2460 1570 {lab=G2P}
+N 2460 1630 2460 1650 {lab=H2P}
+N 2460 1570 2460 1600 {lab=G2P}
+N 2680 1600 2700 1600 {lab=VBPC}
+N 2740 1550 2740 1570 {lab=G2N}
+N 2740 1630 2740 1650 {lab=H2N}
+N 2740 1570 2740 1600 {lab=G2N}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -170 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 -140 0 0 {name=p3 lab=TAIL}
@@ -210,6 +234,8 @@ C {devices/ipin.sym} -400 -50 0 0 {name=p6 lab=VCM}
 C {devices/ipin.sym} -400 -20 0 0 {name=p7 lab=VBPC}
 C {devices/ipin.sym} -400 10 0 0 {name=p8 lab=VBNC}
 C {devices/ipin.sym} -400 40 0 0 {name=p9 lab=VPR}
+C {devices/ipin.sym} -400 220 0 0 {name=p21 lab=VPR2}
+C {devices/ipin.sym} -400 250 0 0 {name=p22 lab=RST_N}
 C {devices/opin.sym} -400 70 0 0 {name=p10 lab=OUT}
 C {devices/ipin.sym} -400 100 0 0 {name=p11 lab=EN0}
 C {devices/ipin.sym} -400 130 0 0 {name=p12 lab=EN1}
@@ -248,7 +274,7 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1420 -50 0 1 {name=l13 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1420 50 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=P1
-W=0.5
+W=1.75
 L=20
 nf=1
 mult=1
@@ -265,7 +291,7 @@ C {devices/lab_pin.sym} -40 300 0 0 {name=l15 sig_type=std_logic lab=FGP}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l16 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l17 sig_type=std_logic lab=DP}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 300 0 0 {name=N1
-W=0.5
+W=1.75
 L=20
 nf=1
 mult=1
@@ -282,7 +308,7 @@ C {devices/lab_pin.sym} 240 300 0 0 {name=l18 sig_type=std_logic lab=FGN}
 C {devices/lab_pin.sym} 300 250 0 1 {name=l19 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 300 350 0 1 {name=l20 sig_type=std_logic lab=DN}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 300 0 0 {name=P2
-W=0.5
+W=1.75
 L=20
 nf=1
 mult=1
@@ -299,7 +325,7 @@ C {devices/lab_pin.sym} 580 300 0 0 {name=l21 sig_type=std_logic lab=FGP}
 C {devices/lab_pin.sym} 640 250 0 1 {name=l22 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 640 350 0 1 {name=l23 sig_type=std_logic lab=G0P}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 300 0 0 {name=N2
-W=0.5
+W=1.75
 L=20
 nf=1
 mult=1
@@ -316,7 +342,7 @@ C {devices/lab_pin.sym} 860 300 0 0 {name=l24 sig_type=std_logic lab=FGN}
 C {devices/lab_pin.sym} 920 250 0 1 {name=l25 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 920 350 0 1 {name=l26 sig_type=std_logic lab=G0N}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 300 0 0 {name=P[4:3]
-W=0.5
+W=1.75
 L=20
 nf=1
 mult=1
@@ -333,7 +359,7 @@ C {devices/lab_pin.sym} 1200 300 0 0 {name=l27 sig_type=std_logic lab=FGP}
 C {devices/lab_pin.sym} 1260 250 0 1 {name=l28 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1260 350 0 1 {name=l29 sig_type=std_logic lab=G1P}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1520 300 0 0 {name=N[4:3]
-W=0.5
+W=1.75
 L=20
 nf=1
 mult=1
@@ -350,7 +376,7 @@ C {devices/lab_pin.sym} 1480 300 0 0 {name=l30 sig_type=std_logic lab=FGN}
 C {devices/lab_pin.sym} 1540 250 0 1 {name=l31 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1540 350 0 1 {name=l32 sig_type=std_logic lab=G1N}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 300 0 0 {name=P[8:5]
-W=0.5
+W=1.75
 L=20
 nf=1
 mult=1
@@ -367,7 +393,7 @@ C {devices/lab_pin.sym} 1820 300 0 0 {name=l33 sig_type=std_logic lab=FGP}
 C {devices/lab_pin.sym} 1880 250 0 1 {name=l34 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1880 350 0 1 {name=l35 sig_type=std_logic lab=G2P}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2140 300 0 0 {name=N[8:5]
-W=0.5
+W=1.75
 L=20
 nf=1
 mult=1
@@ -384,7 +410,7 @@ C {devices/lab_pin.sym} 2100 300 0 0 {name=l36 sig_type=std_logic lab=FGN}
 C {devices/lab_pin.sym} 2160 250 0 1 {name=l37 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 2160 350 0 1 {name=l38 sig_type=std_logic lab=G2N}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2480 300 0 0 {name=P9
-W=0.5
+W=1.75
 L=20
 nf=1
 mult=1
@@ -401,7 +427,7 @@ C {devices/lab_pin.sym} 2440 300 0 0 {name=l39 sig_type=std_logic lab=FGP}
 C {devices/lab_pin.sym} 2500 250 0 1 {name=l40 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 2500 350 0 1 {name=l41 sig_type=std_logic lab=XP}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2760 300 0 0 {name=N9
-W=0.5
+W=1.75
 L=20
 nf=1
 mult=1
@@ -417,9 +443,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2720 300 0 0 {name=l42 sig_type=std_logic lab=FGN}
 C {devices/lab_pin.sym} 2780 250 0 1 {name=l43 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 2780 350 0 1 {name=l44 sig_type=std_logic lab=XN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=S0PO
-W=1
-L=0.5
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=S0PO
+W=0.42
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -428,15 +454,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -40 600 0 0 {name=l45 sig_type=std_logic lab=EN0B}
-C {devices/lab_pin.sym} 20 550 0 1 {name=l46 sig_type=std_logic lab=G0P}
-C {devices/lab_pin.sym} 20 650 0 1 {name=l47 sig_type=std_logic lab=DP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=S0PD
-W=1
-L=0.5
+C {devices/lab_pin.sym} -40 600 0 0 {name=l137 sig_type=std_logic lab=EN0}
+C {devices/lab_pin.sym} 20 550 0 1 {name=l138 sig_type=std_logic lab=MIR}
+C {devices/lab_pin.sym} 20 650 0 1 {name=l139 sig_type=std_logic lab=H0P}
+C {devices/lab_pin.sym} 120 600 0 1 {name=l140 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=S0PD
+W=0.42
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -445,15 +472,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -40 800 0 0 {name=l48 sig_type=std_logic lab=EN0}
-C {devices/lab_pin.sym} 20 750 0 1 {name=l49 sig_type=std_logic lab=G0P}
-C {devices/lab_pin.sym} 20 850 0 1 {name=l50 sig_type=std_logic lab=XP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 600 0 0 {name=S0NO
-W=1
-L=0.5
+C {devices/lab_pin.sym} -40 800 0 0 {name=l141 sig_type=std_logic lab=EN0B}
+C {devices/lab_pin.sym} 20 750 0 1 {name=l142 sig_type=std_logic lab=H0P}
+C {devices/lab_pin.sym} 20 850 0 1 {name=l143 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 120 800 0 1 {name=l144 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 280 600 0 0 {name=S0NO
+W=0.42
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -462,15 +490,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 240 600 0 0 {name=l51 sig_type=std_logic lab=EN0B}
-C {devices/lab_pin.sym} 300 550 0 1 {name=l52 sig_type=std_logic lab=G0N}
-C {devices/lab_pin.sym} 300 650 0 1 {name=l53 sig_type=std_logic lab=DN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 800 0 0 {name=S0ND
-W=1
-L=0.5
+C {devices/lab_pin.sym} 240 600 0 0 {name=l145 sig_type=std_logic lab=EN0}
+C {devices/lab_pin.sym} 300 550 0 1 {name=l146 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 300 650 0 1 {name=l147 sig_type=std_logic lab=H0N}
+C {devices/lab_pin.sym} 400 600 0 1 {name=l148 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 280 800 0 0 {name=S0ND
+W=0.42
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -479,15 +508,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 240 800 0 0 {name=l54 sig_type=std_logic lab=EN0}
-C {devices/lab_pin.sym} 300 750 0 1 {name=l55 sig_type=std_logic lab=G0N}
-C {devices/lab_pin.sym} 300 850 0 1 {name=l56 sig_type=std_logic lab=XN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 600 0 0 {name=S1PO
-W=1
-L=0.5
+C {devices/lab_pin.sym} 240 800 0 0 {name=l149 sig_type=std_logic lab=EN0B}
+C {devices/lab_pin.sym} 300 750 0 1 {name=l150 sig_type=std_logic lab=H0N}
+C {devices/lab_pin.sym} 300 850 0 1 {name=l151 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 400 800 0 1 {name=l152 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 560 600 0 0 {name=S1PO
+W=0.42
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -496,15 +526,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 600 0 0 {name=l57 sig_type=std_logic lab=EN1B}
-C {devices/lab_pin.sym} 580 550 0 1 {name=l58 sig_type=std_logic lab=G1P}
-C {devices/lab_pin.sym} 580 650 0 1 {name=l59 sig_type=std_logic lab=DP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 800 0 0 {name=S1PD
-W=1
-L=0.5
+C {devices/lab_pin.sym} 520 600 0 0 {name=l153 sig_type=std_logic lab=EN1}
+C {devices/lab_pin.sym} 580 550 0 1 {name=l154 sig_type=std_logic lab=MIR}
+C {devices/lab_pin.sym} 580 650 0 1 {name=l155 sig_type=std_logic lab=H1P}
+C {devices/lab_pin.sym} 680 600 0 1 {name=l156 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 560 800 0 0 {name=S1PD
+W=0.42
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -513,15 +544,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 800 0 0 {name=l60 sig_type=std_logic lab=EN1}
-C {devices/lab_pin.sym} 580 750 0 1 {name=l61 sig_type=std_logic lab=G1P}
-C {devices/lab_pin.sym} 580 850 0 1 {name=l62 sig_type=std_logic lab=XP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 600 0 0 {name=S1NO
-W=1
-L=0.5
+C {devices/lab_pin.sym} 520 800 0 0 {name=l157 sig_type=std_logic lab=EN1B}
+C {devices/lab_pin.sym} 580 750 0 1 {name=l158 sig_type=std_logic lab=H1P}
+C {devices/lab_pin.sym} 580 850 0 1 {name=l159 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 800 0 1 {name=l160 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 840 600 0 0 {name=S1NO
+W=0.42
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -530,15 +562,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 800 600 0 0 {name=l63 sig_type=std_logic lab=EN1B}
-C {devices/lab_pin.sym} 860 550 0 1 {name=l64 sig_type=std_logic lab=G1N}
-C {devices/lab_pin.sym} 860 650 0 1 {name=l65 sig_type=std_logic lab=DN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 800 0 0 {name=S1ND
-W=1
-L=0.5
+C {devices/lab_pin.sym} 800 600 0 0 {name=l161 sig_type=std_logic lab=EN1}
+C {devices/lab_pin.sym} 860 550 0 1 {name=l162 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 860 650 0 1 {name=l163 sig_type=std_logic lab=H1N}
+C {devices/lab_pin.sym} 960 600 0 1 {name=l164 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 840 800 0 0 {name=S1ND
+W=0.42
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -547,15 +580,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 800 800 0 0 {name=l66 sig_type=std_logic lab=EN1}
-C {devices/lab_pin.sym} 860 750 0 1 {name=l67 sig_type=std_logic lab=G1N}
-C {devices/lab_pin.sym} 860 850 0 1 {name=l68 sig_type=std_logic lab=XN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 600 0 0 {name=S2PO
-W=1
-L=0.5
+C {devices/lab_pin.sym} 800 800 0 0 {name=l165 sig_type=std_logic lab=EN1B}
+C {devices/lab_pin.sym} 860 750 0 1 {name=l166 sig_type=std_logic lab=H1N}
+C {devices/lab_pin.sym} 860 850 0 1 {name=l167 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 960 800 0 1 {name=l168 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 600 0 0 {name=S2PO
+W=0.42
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -564,15 +598,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1080 600 0 0 {name=l69 sig_type=std_logic lab=EN2B}
-C {devices/lab_pin.sym} 1140 550 0 1 {name=l70 sig_type=std_logic lab=G2P}
-C {devices/lab_pin.sym} 1140 650 0 1 {name=l71 sig_type=std_logic lab=DP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 800 0 0 {name=S2PD
-W=1
-L=0.5
+C {devices/lab_pin.sym} 1080 600 0 0 {name=l169 sig_type=std_logic lab=EN2}
+C {devices/lab_pin.sym} 1140 550 0 1 {name=l170 sig_type=std_logic lab=MIR}
+C {devices/lab_pin.sym} 1140 650 0 1 {name=l171 sig_type=std_logic lab=H2P}
+C {devices/lab_pin.sym} 1240 600 0 1 {name=l172 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 800 0 0 {name=S2PD
+W=0.42
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -581,15 +616,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1080 800 0 0 {name=l72 sig_type=std_logic lab=EN2}
-C {devices/lab_pin.sym} 1140 750 0 1 {name=l73 sig_type=std_logic lab=G2P}
-C {devices/lab_pin.sym} 1140 850 0 1 {name=l74 sig_type=std_logic lab=XP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 600 0 0 {name=S2NO
-W=1
-L=0.5
+C {devices/lab_pin.sym} 1080 800 0 0 {name=l173 sig_type=std_logic lab=EN2B}
+C {devices/lab_pin.sym} 1140 750 0 1 {name=l174 sig_type=std_logic lab=H2P}
+C {devices/lab_pin.sym} 1140 850 0 1 {name=l175 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1240 800 0 1 {name=l176 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 600 0 0 {name=S2NO
+W=0.42
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -598,15 +634,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1360 600 0 0 {name=l75 sig_type=std_logic lab=EN2B}
-C {devices/lab_pin.sym} 1420 550 0 1 {name=l76 sig_type=std_logic lab=G2N}
-C {devices/lab_pin.sym} 1420 650 0 1 {name=l77 sig_type=std_logic lab=DN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 800 0 0 {name=S2ND
-W=1
-L=0.5
+C {devices/lab_pin.sym} 1360 600 0 0 {name=l177 sig_type=std_logic lab=EN2}
+C {devices/lab_pin.sym} 1420 550 0 1 {name=l178 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1420 650 0 1 {name=l179 sig_type=std_logic lab=H2N}
+C {devices/lab_pin.sym} 1520 600 0 1 {name=l180 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 800 0 0 {name=S2ND
+W=0.42
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -615,12 +652,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1360 800 0 0 {name=l78 sig_type=std_logic lab=EN2}
-C {devices/lab_pin.sym} 1420 750 0 1 {name=l79 sig_type=std_logic lab=G2N}
-C {devices/lab_pin.sym} 1420 850 0 1 {name=l80 sig_type=std_logic lab=XN}
+C {devices/lab_pin.sym} 1360 800 0 0 {name=l181 sig_type=std_logic lab=EN2B}
+C {devices/lab_pin.sym} 1420 750 0 1 {name=l182 sig_type=std_logic lab=H2N}
+C {devices/lab_pin.sym} 1420 850 0 1 {name=l183 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 800 0 1 {name=l184 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=I0P
 W=0.42
 L=0.5
@@ -724,7 +762,7 @@ C {devices/lab_pin.sym} 520 1260 0 0 {name=l96 sig_type=std_logic lab=EN2}
 C {devices/lab_pin.sym} 580 1210 0 1 {name=l97 sig_type=std_logic lab=EN2B}
 C {devices/lab_pin.sym} 580 1310 0 1 {name=l98 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=CP
-W=64
+W=8
 L=4
 nf=1
 mult=1
@@ -741,7 +779,7 @@ C {devices/lab_pin.sym} -40 1600 0 0 {name=l99 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 20 1550 0 1 {name=l100 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 20 1650 0 1 {name=l101 sig_type=std_logic lab=MIR}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 1600 0 0 {name=CN
-W=64
+W=8
 L=4
 nf=1
 mult=1
@@ -758,7 +796,7 @@ C {devices/lab_pin.sym} 240 1600 0 0 {name=l102 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 300 1550 0 1 {name=l103 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 300 1650 0 1 {name=l104 sig_type=std_logic lab=OUT}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 1600 0 0 {name=DP
-W=10
+W=8
 L=4
 nf=1
 mult=1
@@ -775,7 +813,7 @@ C {devices/lab_pin.sym} 720 1600 0 0 {name=l105 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 780 1550 0 1 {name=l106 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 780 1650 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1600 0 0 {name=DN
-W=10
+W=8
 L=4
 nf=1
 mult=1
@@ -791,6 +829,108 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1000 1600 0 0 {name=l108 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 1060 1550 0 1 {name=l109 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 1060 1650 0 1 {name=l110 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 1600 0 0 {name=CP0
+W=8
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1280 1600 0 0 {name=l185 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 1340 1550 0 1 {name=l186 sig_type=std_logic lab=G0P}
+C {devices/lab_pin.sym} 1340 1650 0 1 {name=l187 sig_type=std_logic lab=H0P}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1600 0 0 {name=CN0
+W=8
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1560 1600 0 0 {name=l188 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 1620 1550 0 1 {name=l189 sig_type=std_logic lab=G0N}
+C {devices/lab_pin.sym} 1620 1650 0 1 {name=l190 sig_type=std_logic lab=H0N}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 1600 0 0 {name=CP1
+W=16
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1840 1600 0 0 {name=l191 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 1900 1550 0 1 {name=l192 sig_type=std_logic lab=G1P}
+C {devices/lab_pin.sym} 1900 1650 0 1 {name=l193 sig_type=std_logic lab=H1P}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 1600 0 0 {name=CN1
+W=16
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 1600 0 0 {name=l194 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 2180 1550 0 1 {name=l195 sig_type=std_logic lab=G1N}
+C {devices/lab_pin.sym} 2180 1650 0 1 {name=l196 sig_type=std_logic lab=H1N}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2440 1600 0 0 {name=CP2
+W=32
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2400 1600 0 0 {name=l197 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 2460 1550 0 1 {name=l198 sig_type=std_logic lab=G2P}
+C {devices/lab_pin.sym} 2460 1650 0 1 {name=l199 sig_type=std_logic lab=H2P}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2720 1600 0 0 {name=CN2
+W=32
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2680 1600 0 0 {name=l200 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 2740 1550 0 1 {name=l201 sig_type=std_logic lab=G2N}
+C {devices/lab_pin.sym} 2740 1650 0 1 {name=l202 sig_type=std_logic lab=H2N}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1900 0 0 {name=M2
 W=160
 L=1
@@ -862,7 +1002,7 @@ C {devices/lab_pin.sym} 1000 1900 0 0 {name=l122 sig_type=std_logic lab=MIR}
 C {devices/lab_pin.sym} 1060 1850 0 1 {name=l123 sig_type=std_logic lab=YN}
 C {devices/lab_pin.sym} 1060 1950 0 1 {name=l124 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2200 0 0 {name=RPA
-W=0.5
+W=0.42
 L=20
 nf=1
 mult=1
@@ -875,11 +1015,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -40 2200 0 0 {name=l125 sig_type=std_logic lab=VPR}
+C {devices/lab_pin.sym} -40 2200 0 0 {name=l125 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 20 2150 0 1 {name=l126 sig_type=std_logic lab=MP}
 C {devices/lab_pin.sym} 20 2250 0 1 {name=l127 sig_type=std_logic lab=INP}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 2200 0 0 {name=RPB
-W=0.5
+W=0.42
 L=20
 nf=1
 mult=1
@@ -892,11 +1032,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 240 2200 0 0 {name=l128 sig_type=std_logic lab=VPR}
+C {devices/lab_pin.sym} 240 2200 0 0 {name=l128 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 300 2150 0 1 {name=l129 sig_type=std_logic lab=MP}
 C {devices/lab_pin.sym} 300 2250 0 1 {name=l130 sig_type=std_logic lab=FGP}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 2200 0 0 {name=RNA
-W=0.5
+W=0.42
 L=20
 nf=1
 mult=1
@@ -909,10 +1049,43 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 2200 0 0 {name=l131 sig_type=std_logic lab=VPR}
+C {devices/lab_pin.sym} 520 2200 0 0 {name=l131 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 580 2150 0 1 {name=l132 sig_type=std_logic lab=MN}
 C {devices/lab_pin.sym} 580 2250 0 1 {name=l133 sig_type=std_logic lab=INN}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 2200 0 0 {name=RNB
+W=0.42
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 800 2200 0 0 {name=l134 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 860 2150 0 1 {name=l135 sig_type=std_logic lab=MN}
+C {devices/lab_pin.sym} 860 2250 0 1 {name=l136 sig_type=std_logic lab=FGN}
+T {midpoint divider: the well of each pair sits at (1 + alpha)/2 of its input's swing,
+halfway between the input and the floating gate, so both devices see equal swings} 1060 2330 0 0 0.3 0.3 {}
+T {gate bootstrap: cg ties the pair's gate to its well at signal frequency, so the
+gate-to-well voltage and the conduction stay fixed and the current is odd in the voltage} 1060 2390 0 0 0.3 0.3 {}
+T {gate dc from VPR through a pair like the main one with its gates on VPR2 = VPR + (VPR - VCM), so it
+conducts like the main pair at every corner and cg sets the gate at every signal frequency; reset
+switches 0.42/0.5 hold the floating gate on its input, and the gate and its pair on VPR, while RST_N is low} 1580 2330 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 2500 0 0 {name=CMAP model=cap_mim_m3_1 W=7.28 L=7.28 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 2470 0 1 {name=l901 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 1100 2530 0 1 {name=l902 sig_type=std_logic lab=MP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2500 0 0 {name=CMBP model=cap_mim_m3_1 W=6.56 L=6.56 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 2470 0 1 {name=l903 sig_type=std_logic lab=MP}
+C {devices/lab_pin.sym} 1260 2530 0 1 {name=l904 sig_type=std_logic lab=VCM}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 2500 0 0 {name=CGP model=cap_mim_m3_1 W=12.1 L=12.1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 2470 0 1 {name=l905 sig_type=std_logic lab=MP}
+C {devices/lab_pin.sym} 1420 2530 0 1 {name=l906 sig_type=std_logic lab=GP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 2500 0 0 {name=RQAP
 W=0.5
 L=20
 nf=1
@@ -926,6 +1099,178 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 800 2200 0 0 {name=l134 sig_type=std_logic lab=VPR}
-C {devices/lab_pin.sym} 860 2150 0 1 {name=l135 sig_type=std_logic lab=MN}
-C {devices/lab_pin.sym} 860 2250 0 1 {name=l136 sig_type=std_logic lab=FGN}
+C {devices/lab_pin.sym} 1640 2530 0 1 {name=l907 sig_type=std_logic lab=VPR}
+C {devices/lab_pin.sym} 1600 2500 0 0 {name=l908 sig_type=std_logic lab=VPR2}
+C {devices/lab_pin.sym} 1640 2470 0 1 {name=l909 sig_type=std_logic lab=QP}
+C {devices/lab_pin.sym} 1640 2500 0 1 {name=l910 sig_type=std_logic lab=QP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 2500 0 0 {name=RQBP
+W=0.5
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1880 2530 0 1 {name=l911 sig_type=std_logic lab=GP}
+C {devices/lab_pin.sym} 1840 2500 0 0 {name=l912 sig_type=std_logic lab=VPR2}
+C {devices/lab_pin.sym} 1880 2470 0 1 {name=l913 sig_type=std_logic lab=QP}
+C {devices/lab_pin.sym} 1880 2500 0 1 {name=l914 sig_type=std_logic lab=QP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 2500 0 0 {name=SFP
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 2530 0 1 {name=l915 sig_type=std_logic lab=FGP}
+C {devices/lab_pin.sym} 2080 2500 0 0 {name=l916 sig_type=std_logic lab=RST_N}
+C {devices/lab_pin.sym} 2120 2470 0 1 {name=l917 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 2120 2500 0 1 {name=l918 sig_type=std_logic lab=MP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2340 2500 0 0 {name=SGP
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2360 2530 0 1 {name=l919 sig_type=std_logic lab=GP}
+C {devices/lab_pin.sym} 2320 2500 0 0 {name=l920 sig_type=std_logic lab=RST_N}
+C {devices/lab_pin.sym} 2360 2470 0 1 {name=l921 sig_type=std_logic lab=VPR}
+C {devices/lab_pin.sym} 2360 2500 0 1 {name=l922 sig_type=std_logic lab=QP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2580 2500 0 0 {name=SQP
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2600 2530 0 1 {name=l923 sig_type=std_logic lab=QP}
+C {devices/lab_pin.sym} 2560 2500 0 0 {name=l924 sig_type=std_logic lab=RST_N}
+C {devices/lab_pin.sym} 2600 2470 0 1 {name=l925 sig_type=std_logic lab=VPR}
+C {devices/lab_pin.sym} 2600 2500 0 1 {name=l926 sig_type=std_logic lab=QP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 2800 0 0 {name=CMAN model=cap_mim_m3_1 W=7.28 L=7.28 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 2770 0 1 {name=l927 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 1100 2830 0 1 {name=l928 sig_type=std_logic lab=MN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2800 0 0 {name=CMBN model=cap_mim_m3_1 W=6.56 L=6.56 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 2770 0 1 {name=l929 sig_type=std_logic lab=MN}
+C {devices/lab_pin.sym} 1260 2830 0 1 {name=l930 sig_type=std_logic lab=VCM}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 2800 0 0 {name=CGN model=cap_mim_m3_1 W=12.1 L=12.1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 2770 0 1 {name=l931 sig_type=std_logic lab=MN}
+C {devices/lab_pin.sym} 1420 2830 0 1 {name=l932 sig_type=std_logic lab=GN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 2800 0 0 {name=RQAN
+W=0.5
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1640 2830 0 1 {name=l933 sig_type=std_logic lab=VPR}
+C {devices/lab_pin.sym} 1600 2800 0 0 {name=l934 sig_type=std_logic lab=VPR2}
+C {devices/lab_pin.sym} 1640 2770 0 1 {name=l935 sig_type=std_logic lab=QN}
+C {devices/lab_pin.sym} 1640 2800 0 1 {name=l936 sig_type=std_logic lab=QN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 2800 0 0 {name=RQBN
+W=0.5
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1880 2830 0 1 {name=l937 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 1840 2800 0 0 {name=l938 sig_type=std_logic lab=VPR2}
+C {devices/lab_pin.sym} 1880 2770 0 1 {name=l939 sig_type=std_logic lab=QN}
+C {devices/lab_pin.sym} 1880 2800 0 1 {name=l940 sig_type=std_logic lab=QN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 2800 0 0 {name=SFN
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 2830 0 1 {name=l941 sig_type=std_logic lab=FGN}
+C {devices/lab_pin.sym} 2080 2800 0 0 {name=l942 sig_type=std_logic lab=RST_N}
+C {devices/lab_pin.sym} 2120 2770 0 1 {name=l943 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 2120 2800 0 1 {name=l944 sig_type=std_logic lab=MN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2340 2800 0 0 {name=SGN
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2360 2830 0 1 {name=l945 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 2320 2800 0 0 {name=l946 sig_type=std_logic lab=RST_N}
+C {devices/lab_pin.sym} 2360 2770 0 1 {name=l947 sig_type=std_logic lab=VPR}
+C {devices/lab_pin.sym} 2360 2800 0 1 {name=l948 sig_type=std_logic lab=QN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2580 2800 0 0 {name=SQN
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2600 2830 0 1 {name=l949 sig_type=std_logic lab=QN}
+C {devices/lab_pin.sym} 2560 2800 0 0 {name=l950 sig_type=std_logic lab=RST_N}
+C {devices/lab_pin.sym} 2600 2770 0 1 {name=l951 sig_type=std_logic lab=VPR}
+C {devices/lab_pin.sym} 2600 2800 0 1 {name=l952 sig_type=std_logic lab=QN}

@@ -1,0 +1,29 @@
+* issel_core under the thd tone for 30 s: distortion, gain and floating-gate walk in windows
+.include spice/issel_biquad.spice
+.include spice/issel_biquad_caps.spice
+.include spice/issel_gain.spice
+.include spice/issel_core.spice
+
+* supplies and references
+VSUP sup 0 {vdd}
+RSUP sup vdd 10
+VCMS vcms 0 0.45
+RCM vcms vcm 10k
+BIREF iref 0 I=50n*(temper+273.15)/300.15
+RIREF iref 0 1G
+CIREF iref 0 0.2p
+
+* tone through the source impedance
+VIN ins vcms SIN(0 75m 30)
+RIN ins in 10k
+
+* code 00: enables held low by the logic's reset state
+XDUT vdd 0 iref in vcm 0 0 0 vdd out issel_core
+CL out 0 2p
+
+.control
+save v(out) v(in) v(xdut.xbq1.xgm1.fgp) v(xdut.xbq1.lp)
+tran 100u 30 0 100u
+write longthd.raw v(out) v(in) v(xdut.xbq1.xgm1.fgp) v(xdut.xbq1.lp)
+.endc
+.end

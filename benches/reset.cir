@@ -1,0 +1,29 @@
+.include spice/issel_biquad.spice
+.include spice/issel_biquad_caps.spice
+.include spice/issel_gain.spice
+.include spice/issel_core.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supply, VCM and IREF ramp together over 100 us from every node at 0 V
+VSUP sup 0 PWL(0 0 100u {vdd})
+RSUP sup vdd 10
+VCMS vcms 0 PWL(0 0 100u 0.45)
+RCM vcms vcm 10k
+BIREF iref 0 I=50n*(temper+273.15)/300.15*min(1, time/100u)
+RIREF iref 0 1G
+CIREF iref 0 0.2p
+
+* input at rest through the source impedance
+RIN vcms in 10k
+
+* code 11 through kit buffers; RST_N low for 20 ms, then high with a 5 ns edge
+VEN en 0 PWL(0 0 100u {vdd})
+REN en ena 1k
+XB0 ena 0 0 vdd vdd en0 sky130_fd_sc_hd__buf_1
+XB1 ena 0 0 vdd vdd en1 sky130_fd_sc_hd__buf_1
+XB2 ena 0 0 vdd vdd en2 sky130_fd_sc_hd__buf_1
+VRST rstd 0 PWL(0 0 20m 0 20.000005m {vdd})
+RRST rstd rst_n 1k
+
+XDUT vdd 0 iref in vcm en0 en1 en2 rst_n out issel_core
+CL out 0 2p

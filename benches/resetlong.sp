@@ -1,0 +1,8 @@
+* issel_core at code 11 from reset for 30 s: OUT's level against VCM
+.include benches/reset.cir
+.control
+save v(out) v(vcm) v(xdut.vpr) v(xdut.bp1) v(xdut.bp2)
+tran 200u 30 0 200u uic
+write reset.raw v(out) v(vcm) v(xdut.vpr) v(xdut.bp1) v(xdut.bp2)
+.endc
+.end
