@@ -6,7 +6,8 @@ cascaded four-transconductor biquads form a fourth-order band-pass, and a
 current-division gain stage after them sets 0, 6, 12 or 18 dB from the S1
 and S2 pins. The core runs from a lithium cell between 1.35 and 1.8 V. The
 measured results, with the run behind each figure, are tabulated in the
-README. Every figure in this document is from the schematic.
+README. Every figure in this document is from the schematic unless it says
+it comes from the extracted OTA.
 
 .. image:: response.png
 
@@ -52,26 +53,59 @@ Transconductor
 
 issel_ota is a PMOS pair of lvt units on two floating gates. Each gate is
 driven from its input through one 14 by 14 um MIM unit (CA) and tied to VCM
-through nine (CB), so the pair sees alpha = 0.097 of the input. Each side
-has six units of 0.5/20 um; one feeds the output through an lvt cascode into
-a cascoded NMOS mirror and five dump to VSS through their own cascode. With
-a 22.2 nA tail the in-band Gm is 3.07 nA/V, its output conductance gives
-A = 762, and its input capacitance is 0.36 pF (ota bench, typical).
+through nine (CB), so the pair sees alpha = 0.092 of the input. Each side
+has six units of 1.75/20 um (35 um2, the matching budget's size); one feeds
+the output through an lvt cascode into a cascoded NMOS mirror and five dump
+to VSS through their own cascode. The in-band Gm is 3.23 nA/V and A = 460
+at typical (ota bench, schematic). The wider units sit deeper in weak
+inversion than the 0.5/20 units of the first cut, which raised Gm by 5 %
+although alpha fell from 0.097.
 
-The floating gate's DC level comes from a back-to-back pair of lvt
-pseudo-resistors to its own input, with their well at the pair's midpoint
-and their gate at VPR. issel_bias sets VPR from a replica of the
-pseudo-resistor with 3600 times its W/L, which carries 4.6 pA in a loop closed by a
-follower from its drain. The small-signal resistance is 14 Tohm at typical,
-29 Tohm at slow and 3.4 Tohm at fast (row pr_tohm of the ota bench). At 70 C
-the leakage of the p+ junctions at the floating gate and the midpoint adds a
-conductance that no gate bias removes, which is why the fast corner reads
-lowest.
+The floating gate's dc level comes from a back-to-back pair of lvt
+pseudo-resistors (0.42/20) to its own input. A pair with a fixed gate
+rectifies a large tone and walks the floating gate off its input, so the
+pair's well and gate follow the mean of its two ends:
 
-While RST_N is low a switch in issel_bias pulls VPR to VSS, so every
-pseudo-resistor conducts fully and ties its floating gate to its input. The
-start-up bench holds RST_N low for 20 ms after the supply ramp; shorter
-resets have not been simulated.
+- the well (MP, MN) is coupled to the input by CMA and to VCM by CMB, which
+  put it at (1 + alpha)/2 of the input swing, halfway between the input and
+  the floating gate, so both devices carry equal swings;
+- the gate (GP, GN) is coupled to the well by a 300 fF bootstrap capacitor
+  CG, so the gate-to-well voltage, and with it the pair's conduction, stays
+  fixed at signal frequency and the current is odd in the voltage across
+  the pair;
+- the gate's dc comes from VPR through a second pair, 0.5/20, whose gates
+  sit on VPR2. issel_bias makes VPR2 with a copy of the VPR replica loop
+  sourced from VPR instead of VCM, so VPR2 - VPR equals the main pair's
+  gate-to-well voltage and the second pair conducts like the main one at
+  every corner. Its time constant with CG is seconds, far below the band.
+
+VPR comes from a replica of the pseudo-resistor with 3600 times its W/L,
+which carries 4.6 pA in a loop closed by a follower from its drain. The
+small-signal resistance is 21.8 Tohm at typical, 48 Tohm at slow and
+2.58 Tohm at fast (row pr_tohm of the ota bench, schematic), outside the
+project's window of 3 to 30 Tohm at both extremes: at 70 C the p+ junctions
+at the floating gate, now two with the reset switch, set a floor near
+3.3 Tohm, and the narrower pseudo-resistors raised the slow corner.
+
+While RST_N is low, lvt switches (0.42/0.5) tie each floating gate to its
+input and hold each pseudo-resistor gate and its dc pair on VPR. VPR itself
+is never pulled, so nothing steps when RST_N rises, and each floating gate
+starts from its input's level.
+
+Floating-gate walk
+------------------
+
+The prwalk bench drives one OTA per kind of input with the largest 30 Hz
+swing that the port table allows: 100 mV at IN, 181 mV at a band-pass node
+(code 01 with 100 mV in) and 300 mV at OUT as the load OTAs' feedback input
+(code 10 with 75 mV in). The floating gates, wells and gates run free from
+the operating point for 20 s, and each floating gate is read against its
+input over the last second. At typical the walks are -1.53, -0.72 and
++1.01 mV (schematic). Free-running 20 s records of one OTA at 100 and
+300 mV gave -1.55 and +1.01 mV at typical, -1.58 and +0.76 mV at slow and
++0.11 and +0.80 mV at fast. The first cut's fixed-gate pair walked 186 mV
+within 1 s at 300 mV, where the input's p+ junction in the midpoint well
+conducts on every peak.
 
 Gain stage
 ----------
@@ -170,10 +204,22 @@ Records outside CI
        the 1.5 s after the step. The clipped nodes drive the
        pseudo-resistors out of their linear range, and the floating gates
        return with R C of tens of seconds. Asserting RST_N restores them.
-   * - Floating-gate drift under a 75 mV tone at 30 Hz on issel_ota
-     - make longtone
-     - 9.2 mV after 10 s and 23.7 mV after 30 s, against 27 mV from the
-       DC estimate of the prdc bench.
+   * - Whole filter under the thd tone (75 mV, 30 Hz, code 00) for 30 s,
+       windows of four periods ending at 0.3, 10, 20 and 30 s
+     - make longthd
+     - First cut (fixed-gate pseudo-resistors): THD -39.9, -53.8, -52.6 and
+       -49.3 dB; HD2 -41.4, -59.7, -57.3 and -50.5 dB; gain at 30 Hz 0.07,
+       0.10, -0.03 and -0.17 dB; OUT mean 0.447, 0.412, 0.411 and 0.412 V;
+       biquad 1's input floating gate -0.02, 9.4, 17.5 and 23.8 mV against
+       IN; LP1 mean 0.454, 0.498, 0.501 and 0.506 V. The 0.3 s window
+       still holds the start from the operating point. See the README for
+       the figures of the present design.
+   * - OUT against VCM from a supply ramp, RST_N low for 20 ms, code 11,
+       30 s
+     - make resetlong
+     - First cut at typical: -6.7 mV at 0.2 s, -5.7 mV at 1 s, -1.9 mV at
+       5 s; at fast -112 mV at 0.2 s, -64 mV at 1 s, +0.4 mV at 5 s, with
+       VPR overshooting to 1.17 V after release against 0.79 V settled.
    * - Crossings: fast and hot at 1.35 V, slow and cold
      - make crossings
      - At the fast corner at 1.35 V, A is 326, fc 31.5 Hz and step_11
@@ -189,10 +235,7 @@ Open items
 ----------
 
 The rows that are not met and the parts not built yet are listed in
-``signoff/pending``. The pseudo-resistor's rectification under a long tone
-(row fg_rectify_mv) is the main one: a THD run that starts from the
-operating point does not see the 27 mV walk of the floating gate, so the
-thd row reads better than the filter will after tens of seconds of a large
-tone.
+``signoff/pending``. pr_tohm now misses at both extreme corners, as the
+transconductor section explains.
 
 The plots are written by ``doc/plots.py`` from the runs of ``make tt``.

@@ -2,7 +2,8 @@ Design review findings
 ======================
 
 Before design the plan was read against the specification for faults that
-a worked case could show, and a second reading added two cases. Each
+a worked case could show, a second reading added two cases, and a review
+of the first cut with its runs added R11 to R18. Each
 finding is kept here with the case that fails, its severity, what was done
 about it and the test or run that covers it. Runs are named by their
 signoff bench and corner. Every figure is from the schematic.
@@ -102,11 +103,73 @@ signoff bench and corner. Every figure is from the schematic.
        floating gate off its input over R C, so a THD run that starts from
        the operating point reads too well.
      - serious
-     - Confirmed: the floating gate settles 27 mV off at typical. A chain of
-       pairs and a gate bootstrapped to the midpoint were tried and are
-       recorded in the failures. Open.
-     - Row fg_rectify_mv of the prdc bench at every corner; make longtone
-       for the 30 s tone on issel_ota.
+     - Confirmed, and fixed as R11 to R14 describe.
+     - Row fg_rectify_mv of the prwalk bench; make longthd.
+   * - R11
+     - Under the thd tone the fixed-gate pseudo-resistor walks the floating
+       gate of biquad 1's input OTA 23.8 mV above its input in 30 s at
+       typical, still rising, while the pair's dc curve predicted 27 mV
+       below.
+     - blocking
+     - Each pair's well (MP, MN) is coupled to its input and VCM at
+       (1 + alpha)/2 of the input swing, and its gate rides on the well
+       through a 300 fF bootstrap capacitor, with its dc from VPR through a
+       pair whose gates sit on VPR2 = VPR + (VPR - VCM) from a second replica
+       in issel_bias. A reset switch holds each floating gate on its input
+       while RST_N is low.
+     - Row fg_rectify_mv of the prwalk bench (20 s free-running transient of
+       each kind of input) at every corner, and fg_rectify_mc on 30 samples
+       at slow; make longthd for the whole filter before and after.
+   * - R12
+     - A follower from the bare midpoint cannot track, so the pair stays
+       fixed-gate.
+     - blocking
+     - The midpoint is coupled to the input by capacitors, and the gate is
+       coupled to the midpoint, not driven by a follower.
+     - prwalk, which lets the midpoint and gate run with their own dynamics.
+   * - R13
+     - The largest pseudo-resistor voltage comes from OUT at code 10 (300 mV
+       peak), not from the band-pass nodes.
+     - serious
+     - prwalk drives one OTA per kind of input: 100 mV at IN, 181 mV at a
+       band-pass node and 300 mV at OUT.
+     - prwalk figures fg_walk_in_mv, fg_walk_bp_mv and fg_walk_out_mv.
+   * - R14
+     - With a passive midpoint, device mismatch sets the walk.
+     - serious
+     - With gate and well on the midpoint the current is odd in the voltage
+       for any mismatch.
+     - Row fg_rectify_mc, 30 samples at slow.
+   * - R15
+     - step_11 cannot pass mismatch with 0.13 dB of margin; the gain stage
+       reaches 7.74 of 8 units.
+     - blocking
+     - The units' drain voltages changed with the code. Each group of
+       issel_gmsw now has its own cascode and nfet steering: step_11 reads
+       18.00, 18.01 and 17.99 dB at typical, slow and fast (ac bench).
+     - make gmsw-dc at each corner; rows step_11 and step_11_mc.
+   * - R16
+     - A follower per pair spreads R out of its window across mismatch.
+     - minor
+     - No follower is used; R is read on every sample.
+     - Row pr_tohm_mc, 30 samples at slow. Open, since the nominal slow
+       corner already reads 48 Tohm.
+   * - R17
+     - The stab bench keeps its own copy of the biquad's capacitors.
+     - minor
+     - C1, C2 and their wiring are the subcircuit issel_biquad_caps, which
+       the biquad and the stab bench both instantiate.
+     - stab bench (pm_deg 86.8 deg at typical before and after the move).
+   * - R18
+     - After reset VPR overshoots to 1.17 V at fast and the step reaches
+       every floating gate; OUT sits 112 mV below VCM 0.2 s after power-up
+       at code 11 (make resetlong, fast, before the change).
+     - blocking
+     - VPR is no longer pulled low for reset. The pseudo-resistor gates
+       are held on VPR and the floating gates on their inputs by switches
+       while RST_N is low, so nothing steps at release.
+     - Row out_reset_mv of the reset bench at every corner (at most 30 mV,
+       0.25 to 0.3 s after the supply ramp); make resetlong for 30 s.
    * - S2
      - The default gmin of 1e-12 shunts every pseudo-resistor with about
        2 Tohm, and no row holds R.

@@ -141,3 +141,74 @@ The first stab post took the current-injection ratio of the double-injection
 method with the wrong sign. On a loop whose forward side is loaded by 30 kohm
 it read 1.21 where the return ratio is 0.69. A synthetic loop with a finite
 load now checks the formula in tests/test_stab.py.
+
+Code-11 gain loss of the gain stage
+-----------------------------------
+Each pair unit of issel_gmsw drained through either the output cascode (n
+units) or the dump cascode (9 - n units), so the units' drain voltages
+changed with the code, and in weak inversion a unit's current follows its
+drain voltage. At code 00 the always-on unit sat 179 to 195 mV further from
+the tail than the dump units and carried 1.6 to 5.2 % more current, so every
+step read low. make gmsw-dc gave 7.82, 7.88 and 7.66 of 8 units at typical,
+slow and fast, and the ac bench step_11 17.81, 17.89 and 17.63 dB. Each group
+now has its own 8/4 cascode per unit and nfet switches at the cascode drains,
+so every unit sits at the same drain voltage at every code: 8.004, 8.005 and
+8.010 units, step_11 18.00, 18.01 and 17.99 dB (schematic). A first version
+kept pmos switches with their wells on the dumping node and forward-biased
+the OUT and MIR drains.
+
+Fixed gate on a bootstrapped midpoint
+-------------------------------------
+A single-OTA transient at 300 mV and 30 Hz for 20 s showed that coupling the
+pseudo-resistor's well to the midpoint of its two ends is not enough: the
+gate must follow the well as well, since any swing of the gate-to-well
+voltage in phase with the signal modulates the conduction and rectifies.
+With the gate bootstrapped from the midpoint by 300 fF and held at dc by a
+low-threshold pair with its gates on VPR, the floating gate settled 5.5 mV
+off its input at typical but 215 mV off at fast, where that pair conducts
+about 10^4 times more than the main one and pins the gate at signal
+frequency. The dc pair now has its gates on VPR2, a second replica that sets
+it to the main pair's gate-to-well voltage, and the free-running transient
+settles within 1.6 mV at every corner.
+
+Model bins of the high-threshold dc pair
+----------------------------------------
+A high-vt 0.42/20 device for the gate's dc pair falls in a model bin whose
+pclm is negative at ss and 0 C, and ngspice stops on the parameter check. At
+0.5/20 it simulates, but it reaches about 3000 Tohm at slow, and with a dc
+path of 1e16 ohm or more on each gate the operating point fails and falls
+back to a transient one. The VPR2 replica keeps that pair within a factor of
+two of the main pseudo-resistor at every corner, and every operating point
+converges.
+
+Trial-level walk bench
+----------------------
+A first walk bench held the floating gate, and then also the midpoint and
+the gate, at trial dc levels with their own swings and solved for zero mean
+current. Its answers moved by 10 to 30 mV with the hold chosen for the gate,
+because at rest the gate's dc is set by its slow dc pair, while under signal
+that pair's own rectification moves it by about 120 mV, and with it the
+weight of the junction currents against the channel. The prwalk bench now
+lets the gates run free for 20 s and reads each floating gate against its
+input over the last second, with the change over the last 5 s as a
+settling check.
+
+Reset switch and the junction floor
+-----------------------------------
+The reset switch between each input and its floating gate adds a second
+p+ junction to the gate. At 70 C each such junction acts as about 3.3 Tohm
+at zero bias, so pr_tohm at fast fell from 3.38 to 2.25 Tohm, and 2.58 Tohm
+with the pseudo-resistors narrowed to 0.42 um. Pulling the pseudo-resistor
+gates low for reset instead avoids the junction, but the release then kicks
+the midpoint through the 300 fF bootstrap capacitor and the gate-to-well
+capacitance, and that charge reaches the floating gate over seconds. The
+row stays open.
+
+Logic under trapezoidal steps
+-----------------------------
+With the new pseudo-resistors the tran, power and start-up benches read the
+code-01 gain at -0.08 dB: the EN0 flip-flop of issel_ctrl never loaded
+although its D input was high across six clock edges. Disconnecting EN0 from
+issel_core, tightening reltol to 1e-5 or switching to gear integration each
+let it load, so the failure was numerical. The three benches with the logic
+now run with method=gear.
