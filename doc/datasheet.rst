@@ -212,14 +212,22 @@ Records outside CI
        0.10, -0.03 and -0.17 dB; OUT mean 0.447, 0.412, 0.411 and 0.412 V;
        biquad 1's input floating gate -0.02, 9.4, 17.5 and 23.8 mV against
        IN; LP1 mean 0.454, 0.498, 0.501 and 0.506 V. The 0.3 s window
-       still holds the start from the operating point. See the README for
-       the figures of the present design.
+       still holds the start from the operating point. Present design
+       (schematic): THD -56.5, -56.5, -56.4 and -56.3 dB; HD2 -58.4, -59.1,
+       -58.8 and -58.5 dB; gain -0.10, -0.09, -0.09 and -0.09 dB; OUT mean
+       0.451, 0.453, 0.451 and 0.450 V; floating gate -0.4, -1.2, -1.1 and
+       -1.0 mV; LP1 mean 0.449, 0.441, 0.447 and 0.451 V.
    * - OUT against VCM from a supply ramp, RST_N low for 20 ms, code 11,
        30 s
      - make resetlong
      - First cut at typical: -6.7 mV at 0.2 s, -5.7 mV at 1 s, -1.9 mV at
        5 s; at fast -112 mV at 0.2 s, -64 mV at 1 s, +0.4 mV at 5 s, with
        VPR overshooting to 1.17 V after release against 0.79 V settled.
+       Present design (schematic): at typical -8.1 mV at 0.2 s, -4.4 mV at
+       1 s, +0.2 mV at 5 s; at fast +3.1 mV at 0.2 s, +2.0 mV at 1 s,
+       -0.2 mV at 5 s. VPR still overshoots from the supply ramp (1.01 V at
+       fast) but settles within the 20 ms of reset, and nothing follows it
+       after release.
    * - Crossings: fast and hot at 1.35 V, slow and cold
      - make crossings
      - At the fast corner at 1.35 V, A is 326, fc 31.5 Hz and step_11
