@@ -46,10 +46,18 @@ clean:
 	rm -rf build
 
 # records outside CI, at the typical corner
-.PHONY: overload longtone tran-timing crossings
+.PHONY: overload longtone longthd resetlong tran-timing crossings
 
 overload: all
 	$(SIGNOFF) sim runs/long.toml overload --corner tt --samples 0
+
+longthd: all
+	$(SIGNOFF) sim runs/long.toml longthd --corner tt --samples 0
+
+# OUT against VCM for 30 s from a supply ramp at code 11, typical and fast
+resetlong: all
+	$(SIGNOFF) sim runs/long.toml resetlong --corner tt --samples 0 --out build/resetlong/tt
+	$(SIGNOFF) sim runs/long.toml resetlong --corner fast --samples 0 --out build/resetlong/fast
 
 longtone: all
 	$(SIGNOFF) sim runs/long.toml longtone --corner tt --samples 0

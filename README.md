@@ -26,42 +26,42 @@ in `doc/failures.rst`.
 ## Results
 
 Every figure below is from the schematic (xschem leaf cells with junction
-areas and estimated wire loads, SPICE above them), simulated by
-`signoff run signoff/issel.toml` on this machine. The bench that makes each
-figure is named in the last column. Corners: slow is ss, 1.35 V, 0 C with
-high R and C; typical is tt, 1.5 V, 27 C; fast is ff, 1.8 V, 70 C with low
-R and C.
+areas and estimated wire loads, SPICE above them), simulated at the typical
+corner (tt, 1.5 V, 27 C) one bench at a time with
+`signoff sim signoff/issel.toml BENCH --corner tt --samples 0`. The design
+has driven-well pseudo-resistors with bootstrapped gates and a gain stage
+with one cascode per unit group; a whole `signoff run` over the corners and
+mismatch has not completed on it yet (see `signoff/pending`).
 
-| Row | Limit | slow | typical | fast | Bench |
-|---|---|---|---|---|---|
-| fc | 20 to 35 Hz | 23.63 | 27.68 | 33.12 | ac |
-| gain_00 | -1.5 to 1.5 dB | 0.11 | 0.19 | 0.38 | ac |
-| step_01 | 5.5 to 6.5 dB | 5.98 | 5.96 | 5.92 | ac |
-| step_10 | 11.5 to 12.5 dB | 11.95 | 11.90 | 11.79 | ac |
-| step_11 | 17.5 to 18.5 dB | 17.89 | 17.81 | 17.63 | ac |
-| thd, 75 mV at 30 Hz | at most -38 dB | -53.9 | -51.1 | -44.8 | thd |
-| ota_gm | 2.2 to 3.8 nA/V | 2.94 | 3.07 | 3.25 | ota |
-| noise, 10 to 70 Hz | at most 300 uV | 223 | 225 | 231 | noise |
-| power | at most 3.5 uW | | 0.79 | | power |
-| function (26.5 Hz gain at code 01) | 4 to 8 dB | 6.07 | 6.15 | 5.99 | tran |
-| stability | at least 60 deg | 86.8 | 86.8 | 86.7 | stab |
-| startup | at most 1000 ms | 66 | 66 | 66 | startup |
-| gain_a | at least 300 | 914 | 762 | 509 | ota |
-| tail_vsd_mv at 1.35 V | at least 150 mV | 252 | 371 | 515 | ota |
-| fg_offset_mv | at most 20 mV | 0.43 | 0.13 | 0.01 | ota |
-| fg_gmin_shift_mv | at most 1 mV | 0.64 | 0.17 | 0.18 | fgdc |
-| pr_tohm | 3 to 30 Tohm | 29.1 | 14.4 | 3.38 | ota |
-| fg_rectify_mv | at most 10 mV | 29.3 | 27.1 | 13.6 | prdc |
+| Row | Limit | typical | Bench |
+|---|---|---|---|
+| fc | 20 to 35 Hz | 28.58 | ac |
+| gain_00 | -1.5 to 1.5 dB | -0.05 | ac |
+| step_01 | 5.5 to 6.5 dB | 6.01 | ac |
+| step_10 | 11.5 to 12.5 dB | 12.02 | ac |
+| step_11 | 17.5 to 18.5 dB | 18.01 | ac |
+| thd, 75 mV at 30 Hz | at most -38 dB | -55.2 | thd |
+| ota_gm | 2.2 to 3.8 nA/V | 3.23 | ota |
+| noise, 10 to 70 Hz | at most 300 uV | 199 | noise |
+| power | at most 3.5 uW | 0.83 | power |
+| function (26.5 Hz gain at code 01) | 4 to 8 dB | 5.89 | tran |
+| stability | at least 60 deg | 86.6 | stab |
+| startup | at most 1000 ms | 66 | startup |
+| gain_a | at least 300 | 460 | ota |
+| tail_vsd_mv at 1.35 V | at least 150 mV | 416 | ota |
+| fg_offset_mv | at most 20 mV | 0.37 | ota |
+| fg_gmin_shift_mv | at most 1 mV | 0.23 | fgdc |
+| pr_tohm | 3 to 30 Tohm | 21.8 | ota |
+| fg_rectify_mv | at most 10 mV | 1.53 | prwalk |
+| out_reset_mv | at most 30 mV | 8.4 | reset |
 
-The mismatch rows run 30 fixed-seed samples at each corner at 1.35 V. fc
-lies between 22.4 and 32.6 Hz, step_01 between 5.74 and 6.27 dB and step_10
-between 11.56 and 12.30 dB in all 90 samples. gain_00 reaches -2.08 dB in 2
-samples and step_11 leaves its window in 5 (17.40 to 18.76 dB). The 30
-samples of ota_gm at typical lie between 2.95 and 3.32 nA/V.
-
-Rows not met, and parts not built yet (the Verilog-A model, the logic bench
-and flow, the OTA layout and three of the planted faults), are listed with
-their figures in `signoff/pending`, which CI prints.
+Other corners measured so far: pr_tohm 48 Tohm at slow and 2.58 Tohm at fast
+(both outside the window), ota_gm 3.06 and 3.48 nA/V, gain_a 563 and 311.
+In the interrupted whole run, the ac bench gave fc 23.9 Hz at slow and
+34.2 Hz at fast (0.8 Hz from the limit) and step_11 18.02 and 18.01 dB.
+The drawn OTA passes its own configuration, `signoff/issel_ota.toml`
+(zero DRC errors, LVS match, ota_gm 3.10, 3.28 and 3.54 nA/V at slow,
+typical and fast from the extracted layout).
 
 ## Set-up
 
@@ -75,7 +75,7 @@ make check   # the tests as CI runs them: pytest, signoff run, open items
 `make tt` leaves each bench's table in `build/signoff/issel.sim.BENCH/spec/`.
 `.ci/run` is the CI entry; it installs what is missing and runs `make check`.
 Longer records that CI does not run are make targets: `overload`,
-`longtone`, `tran-timing` and `crossings`.
+`longtone`, `longthd`, `resetlong`, `gmsw-dc`, `tran-timing` and `crossings`.
 
 ## Tools
 
@@ -90,7 +90,8 @@ read_slang, and the SKY130 PDK under `$PDK_ROOT`. Python packages
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells issel_ota, issel_gmsw, issel_bias |
-| `spice/` | issel_biquad, issel_gain, issel_core, issel |
+| `layout/` | Magic script that draws issel_ota, and its picture |
+| `spice/` | issel_biquad, issel_biquad_caps, issel_gain, issel_core, issel |
 | `rtl/`, `synth/` | issel_ctrl and its mapping onto sky130_fd_sc_hd |
 | `benches/` | ngspice decks of the signoff benches and the longer records |
 | `measure/` | Python measurements run after each deck |
