@@ -112,9 +112,14 @@ Gain stage
 
 issel_gmsw has nine units per side: one always on the output, groups of 1,
 2 and 4 steered by EN0, EN1 and EN2, and one always dumping so that the
-dump cascodes stay biased at code 11. Its CA and CB are scaled by 9/6 with
-its gate load, so its alpha equals the load OTA's. It drives two issel_ota
-loads in unity feedback, so the gain is n/2 with n = 1, 2, 4 or 8.
+dump cascodes stay biased at code 11. Every unit drains through a cascode of
+its own group, 8/4 per unit, and nfet switches at the cascode drains steer
+each group to the output or to VSS, so every unit sits at the same drain
+voltage at every code. With the dump and output paths on separate cascodes,
+the first cut's units saw code-dependent drain voltages and code 11 reached
+7.82 of 8 units. Its CA and CB are scaled by 9/6 with its gate load, so its
+alpha is close to the load OTA's. It drives two issel_ota loads in unity
+feedback, so the gain is n/2 with n = 1, 2, 4 or 8.
 
 Logic
 -----

@@ -7,9 +7,9 @@ E {}
 T {ca: one mim unit 14 x 14 um (0.39 pF), a large ca keeps
 the pseudo-resistor noise 1/(R ca^2) low} -60 -130 0 0 0.3 0.3 {}
 T {cb: nine equal units, ca/cb = 1/9
-(alpha measured 0.10)} 440 -130 0 0 0.3 0.3 {}
-T {output unit: lvt for tail headroom at 1.35 V slow, wells at VDD so body
-effect lifts v_sg for the cascode at fast, long for r_out and matching} -100 170 0 0 0.3 0.3 {}
+(alpha 0.092, ota bench at typical)} 440 -130 0 0 0.3 0.3 {}
+T {pair units lvt 1.75/20, 35 um2 each for matching; lvt for tail headroom at 1.35 V slow,
+wells at VDD so body effect lifts v_sg for the cascode at fast, long for r_out} -100 170 0 0 0.3 0.3 {}
 T {five dump units per side (M = 5),
 equal to the output unit} 660 170 0 0 0.3 0.3 {}
 T {output cascodes lvt 2/4,
@@ -20,8 +20,8 @@ T {mirror cascodes 8/1, keep the mirror v_ds
 above 4 U_T at the gain stage's 5.6 nA} -100 770 0 0 0.3 0.3 {}
 T {nmos mirror 16/20, deep subthreshold, area for flicker
 at 1.85 nA, long for matching} 660 770 0 0 0.3 0.3 {}
-T {back-to-back lvt pseudo-resistors 0.5/20, gate at VPR,
-well at the midpoint (MP, MN), 3-30 Tohm} -100 1070 0 0 0.3 0.3 {}
+T {back-to-back lvt pseudo-resistors 0.42/20, the narrowest lvt device, so the
+floating gate carries the least drain junction; gates on GP, GN, wells on MP, MN} -100 1070 0 0 0.3 0.3 {}
 N 0 -50 0 -30 {lab=INP}
 N 0 30 0 50 {lab=FGP}
 N 200 -50 200 -30 {lab=INN}
