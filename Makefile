@@ -46,7 +46,7 @@ clean:
 	rm -rf build
 
 # records outside CI, at the typical corner
-.PHONY: overload longtone longthd resetlong tran-timing crossings
+.PHONY: overload longtone longthd resetlong tran-timing crossings headroom
 
 overload: all
 	$(SIGNOFF) sim runs/long.toml overload --corner tt --samples 0
@@ -58,6 +58,11 @@ longthd: all
 resetlong: all
 	$(SIGNOFF) sim runs/long.toml resetlong --corner tt --samples 0 --out build/resetlong/tt
 	$(SIGNOFF) sim runs/long.toml resetlong --corner fast --samples 0 --out build/resetlong/fast
+
+# OUT's swing at the largest input of codes 01, 10 and 11, at 1.35 V
+headroom: all
+	$(SIGNOFF) sim runs/long.toml headroom --corner slow --samples 0 --out build/headroom/slow
+	$(SIGNOFF) sim runs/long.toml headroom --corner fast --at vdd=1.35 --samples 0 --out build/headroom/fast
 
 longtone: all
 	$(SIGNOFF) sim runs/long.toml longtone --corner tt --samples 0

@@ -6,8 +6,11 @@ cascaded four-transconductor biquads form a fourth-order band-pass, and a
 current-division gain stage after them sets 0, 6, 12 or 18 dB from the S1
 and S2 pins. The core runs from a lithium cell between 1.35 and 1.8 V. The
 measured results, with the run behind each figure, are tabulated in the
-README. Every figure in this document is from the schematic unless it says
-it comes from the extracted OTA.
+README. The sign-off benches simulate the filter with issel_ota as its
+capacitance-only extraction from the drawn layout and issel_bias,
+issel_gmsw and the logic from their schematics. Figures marked (extracted)
+come from those runs, figures marked (schematic) from runs with every
+block as a schematic.
 
 .. image:: response.png
 
@@ -56,8 +59,9 @@ driven from its input through one 14 by 14 um MIM unit (CA) and tied to VCM
 through nine (CB), so the pair sees alpha = 0.092 of the input. Each side
 has six units of 1.75/20 um (35 um2, the matching budget's size); one feeds
 the output through an lvt cascode into a cascoded NMOS mirror and five dump
-to VSS through their own cascode. The in-band Gm is 3.23 nA/V and A = 460
-at typical (ota bench, schematic). The wider units sit deeper in weak
+to VSS through their own cascode. The in-band Gm is 3.28 nA/V, A = 466 and
+alpha = 0.094 at typical (ota bench, extracted); the schematic gives
+3.23 nA/V, 460 and 0.092. The wider units sit deeper in weak
 inversion than the 0.5/20 units of the first cut, which raised Gm by 5 %
 although alpha fell from 0.097.
 
@@ -79,13 +83,16 @@ pair's well and gate follow the mean of its two ends:
   gate-to-well voltage and the second pair conducts like the main one at
   every corner. Its time constant with CG is seconds, far below the band.
 
-VPR comes from a replica of the pseudo-resistor with 3600 times its W/L,
-which carries 4.6 pA in a loop closed by a follower from its drain. The
-small-signal resistance is 21.8 Tohm at typical, 48 Tohm at slow and
-2.58 Tohm at fast (row pr_tohm of the ota bench, schematic), outside the
-project's window of 3 to 30 Tohm at both extremes: at 70 C the p+ junctions
-at the floating gate, now two with the reset switch, set a floor near
-3.3 Tohm, and the narrower pseudo-resistors raised the slow corner.
+VPR comes from a replica of the pseudo-resistor with 3600 times its W/L
+(360/4), which carries 4.6 pA in a loop closed by a follower from its
+drain. The small-signal resistance is 21.8 Tohm at typical, 48 Tohm at slow
+and 2.58 Tohm at fast (row pr_tohm of the ota bench, schematic), outside
+the project's window of 3 to 30 Tohm at both extremes, and the extracted
+OTA reads about a quarter higher. At 70 C the p+ junctions at the floating
+gate, two with the reset switch, act as 3.39 Tohm on their own, so the fast
+corner cannot reach 3 Tohm while the switch is there. A narrower replica
+brings slow inside the window on the schematic but not on the extraction,
+and it slows overload recovery (see the failure notes).
 
 While RST_N is low, lvt switches (0.42/0.5) tie each floating gate to its
 input and hold each pseudo-resistor gate and its dc pair on VPR. VPR itself

@@ -212,3 +212,31 @@ although its D input was high across six clock edges. Disconnecting EN0 from
 issel_core, tightening reltol to 1e-5 or switching to gear integration each
 let it load, so the failure was numerical. The three benches with the logic
 now run with method=gear.
+
+Replica current against the junction floor
+------------------------------------------
+With the replica at 3600 times the pseudo-resistor's W/L, pr_tohm read
+48 Tohm at slow and 2.58 Tohm at fast. Narrowing the replica to 212/4 made
+the pseudo-resistors conduct 1.7 times more: 28 Tohm at slow, 12.9 Tohm at
+typical and 2.21 Tohm at fast (ota bench, schematic, one run per corner),
+and 35.7, 15.8 and 2.34 Tohm with the extracted OTA. From the two settings
+the channel alone is 10.8 Tohm at fast and the junctions at the floating
+gate 3.39 Tohm, so no replica setting brings the fast corner to 3 Tohm while
+the reset switch sits on the gate. With the switches taken out of the
+netlist, the narrower replica gives 3.29, 13.2 and 27.9 Tohm, inside the
+window. The narrower replica also lost the overload recovery: after 1 s of
+100 mV at code 11 the gain was still 1.2 dB low at the end of the record,
+because the lower R lets the clipped swing pump the floating gates further
+within the second. The replica went back to 360/4, and pr_tohm stays open
+at both ends until the floating gate is reset without a junction of its
+own.
+
+Operating points by true gmin stepping
+--------------------------------------
+With the extracted OTA in the filter, and in two mismatch samples at slow
+and 1.35 V on the schematic, dynamic gmin stepping failed, true gmin
+stepping ran out of its 500 iterations, and the transient fallback left the
+band-pass nodes off VCM, which the ac bench reports as an error. The
+netlists of the schematic and the extracted OTA have the same devices and
+nets apart from dummies and capacitors. With itl1 at 5000, true gmin stepping
+completes in each of these cases.

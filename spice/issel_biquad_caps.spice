@@ -1,12 +1,13 @@
 * issel_biquad_caps: C1 at BP and C2 at LP, both returned to VCM, and the wiring of both nodes
 .subckt issel_biquad_caps BP LP VCM VSS
-* c1 is the 4 pF node total less three OTA inputs of CA(1 - alpha) = 0.35 pF and 60 fF of wiring
-XC1_1 BP VCM sky130_fd_pr__cap_mim_m3_1 W=19 L=19
-XC1_2 BP VCM sky130_fd_pr__cap_mim_m3_1 W=19 L=19
-XC1_3 BP VCM sky130_fd_pr__cap_mim_m3_1 W=19 L=19
-XC1_4 BP VCM sky130_fd_pr__cap_mim_m3_1 W=19 L=19
+* c1 is the 4.27 pF node total less three OTA inputs of CA(1 - alpha) = 0.35 pF and 60 fF of wiring;
+* both totals sit 7 % above 4 and 74 pF, which puts fc on 26.5 Hz at the measured Gm
+XC1_1 BP VCM sky130_fd_pr__cap_mim_m3_1 W=19.85 L=19.85
+XC1_2 BP VCM sky130_fd_pr__cap_mim_m3_1 W=19.85 L=19.85
+XC1_3 BP VCM sky130_fd_pr__cap_mim_m3_1 W=19.85 L=19.85
+XC1_4 BP VCM sky130_fd_pr__cap_mim_m3_1 W=19.85 L=19.85
 
-* c2 is the 74 pF node total less one OTA input and wiring
+* c2 is the 79.4 pF node total less one OTA input and wiring
 XC2_1 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XC2_2 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XC2_3 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
@@ -48,6 +49,9 @@ XC2_38 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XC2_39 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XC2_40 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XC2_41 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_42 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_43 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2_44 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * wiring
 CWB BP VSS 30f

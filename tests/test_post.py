@@ -29,6 +29,8 @@ FIGURES = {
     "tran": {"gain_db", "reject_db"},
     "startup": {"settle_ms", "final_gain_db"},
     "noise": {"noise_uv"},
+    "headroom": {f"{kind}_{code}_{unit}" for code in ("01", "10", "11")
+                 for kind, unit in (("thd", "db"), ("fund", "mv"), ("out_min", "v"), ("out_max", "v"))},
 }
 FILES = {
     "ac": [f"ac_{code}.raw" for code in CODES],
@@ -36,7 +38,11 @@ FILES = {
     "tran": ["tran.raw"],
     "startup": ["startup.raw"],
     "noise": ["noise.raw"],
+    "headroom": [f"headroom_{code}.raw" for code in ("01", "10", "11")],
 }
+# fundamental and second harmonic of each code's output, unequal so that a
+# swapped file shows
+HEADROOM = {"01": (0.2, 0.002), "10": (0.3, 0.009), "11": (0.15, 0.0003)}
 
 
 def band_pass(frequency, step_db, centre_hz):
@@ -81,6 +87,11 @@ def signoff(tmp_path_factory):
     inp = 0.2 * sine(SIGNAL_HZ, time)
     out = 10 * (1 - np.exp(-time / TAU)) * 0.2 * sine(SIGNAL_HZ, time, -0.6)
     write(folder / "startup.raw", "time", time, {"v(out)": out, "v(in)": inp})
+
+    time = uneven_time(0.35, 1 / 30 / 150, seed=24)
+    for code, (fundamental, second) in HEADROOM.items():
+        out = 0.45 + fundamental * sine(30, time) + second * sine(60, time, 0.5)
+        write(folder / f"headroom_{code}.raw", "time", time, {"v(out)": out})
 
     frequency = np.logspace(0, 3, 31)
     write(folder / "noise.raw", "frequency", frequency, {"inoise_spectrum": np.full(frequency.size, 10e-9)})
@@ -127,6 +138,16 @@ def test_thd(signoff):
     found = figures("thd", signoff)
     assert found["thd_db"] == pytest.approx(20 * np.log10(np.hypot(0.005, 0.0025) / 0.5), abs=0.5)
     assert found["fund_mv"] == pytest.approx(500.0, rel=0.005)
+
+
+def test_headroom(signoff):
+    found = figures("headroom", signoff)
+    for code, (fundamental, second) in HEADROOM.items():
+        assert found[f"thd_{code}_db"] == pytest.approx(20 * np.log10(second / fundamental), abs=0.3)
+        assert found[f"fund_{code}_mv"] == pytest.approx(1e3 * fundamental, rel=0.01)
+        # the second harmonic's phase moves the extremes off 0.45 +- the fundamental
+        assert 0.45 - fundamental - second <= found[f"out_min_{code}_v"] < 0.45 - fundamental + second
+        assert 0.45 + fundamental - second < found[f"out_max_{code}_v"] <= 0.45 + fundamental + second
 
 
 def test_tran(signoff):
