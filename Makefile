@@ -84,13 +84,18 @@ tran-timing: all build/tran_clock.sp
 	/usr/bin/time -f "tran, clock held: %U s user" $(SIGNOFF) sim $(CONFIG) tran --corner tt --samples 0
 	/usr/bin/time -f "tran, clock running: %U s user" $(SIGNOFF) sim runs/long.toml tran_clock --corner tt --samples 0
 
+# 200 fixed-seed mismatch samples of the whole filter's ac bench at slow and 1.35 V
+.PHONY: mismatch200
+mismatch200: all
+	$(SIGNOFF) sim $(CONFIG) ac --corner slow --samples 200 --out build/mismatch200
+
 # short benches at the crossings of runs/crossings.toml, each run in its own folder
 CROSSINGS := slow_cold fast_hot_low_supply fast_high_passives slow_low_passives
 
 crossings: all
 	@failed=""; \
 	for corner in $(CROSSINGS); do \
-		for bench in ota ac; do \
+		for bench in ota ac thd; do \
 			$(SIGNOFF) sim runs/crossings.toml $$bench --corner $$corner --samples 0 \
 				--out build/crossings/$$bench.$$corner || failed="$$failed $$bench.$$corner"; \
 		done; \
@@ -99,6 +104,11 @@ crossings: all
 		echo "failed crossings:$$failed"; \
 		exit 1; \
 	fi
+
+# the layout picture of the datasheet, from the GDS of make layout
+.PHONY: layout-png
+layout-png: layout
+	$(PYTHON_EXE) layout/issel_ota_png.py
 
 # datasheet plots, from the runs of make tt
 .PHONY: plots

@@ -33,6 +33,14 @@ XB2 a2 0 0 vdd vdd en2 sky130_fd_sc_hd__buf_1
 XDUT vdd 0 iref in vcm en0 en1 en2 vdd out issel_core
 CL out 0 2p
 
+* with the sparse solver the nodes between the NMOS mirrors and their cascodes
+* read singular at gmin 1e-18, and the operating points of the extracted filter
+* at typical and of four of 30 mismatch samples at slow fell back to a
+* transient op; KLU solves each of them, three times faster, and moves the
+* gains by 0.01 dB at most. ngspice's noise analysis has no KLU, so this deck
+* alone sets it
+.option klu
+
 .control
 save v(out) v(in) v(xdut.bp1) v(xdut.bp2)
 foreach code 00 01 10 11

@@ -14,9 +14,10 @@ RIREF iref 0 1G
 CIREF iref 0 0.2p
 
 * tone through the source impedance; the code is held on EN as the logic
-* leaves it, and each code gets the largest input of the port table
-.param amp=0.1 en0=1 en1=0 en2=0
-BIN ins vcms V=amp * sin(2 * pi * 30 * time)
+* leaves it, and each code gets the largest input of the port table times
+* scale, which a sweep lowers to find the range that the output can carry
+.param scale=1 amp=0.1 en0=1 en1=0 en2=0
+BIN ins vcms V=scale * amp * sin(2 * pi * 30 * time)
 RIN ins in 10k
 VEN0 en0 0 {vdd * en0}
 VEN1 en1 0 {vdd * en1}
@@ -27,16 +28,16 @@ CL out 0 2p
 
 .control
 save v(out)
-* code 01 at 100 mV
+* code 01 at 100 mV times scale
 tran 10u 0.35 0 20u
 write headroom_01.raw v(out)
-* code 10 at 75 mV
+* code 10 at 75 mV times scale
 alterparam amp=0.075
 alterparam en1=1
 reset
 tran 10u 0.35 0 20u
 write headroom_10.raw v(out)
-* code 11 at 37 mV
+* code 11 at 37 mV times scale
 alterparam amp=0.037
 alterparam en2=1
 reset

@@ -34,6 +34,11 @@ CO1 out1 0 1
 CO2 out2 0 1
 CO3 out3 0 1
 
+* two of 30 samples at slow stopped 7.5 us into the record with too small a
+* timestep at the VPR2 follower of issel_bias under trapezoidal steps; gear
+* integration runs them through
+.option method=gear
+
 * the gates start from the operating point and walk with the midpoints' and
 * gates' own dynamics; 20 s lets the largest swing settle
 .control

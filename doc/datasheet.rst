@@ -30,8 +30,7 @@ Pins
      - 1.35 to 1.8 V
    * - IN
      - analog in
-     - sensed signal at VCM; 100 mV peak at codes 00 and 01, 75 mV at 10,
-       37 mV at 11
+     - sensed signal at VCM; peak range per code under Input range
    * - VCM
      - analog in
      - 0.45 V signal reference; it carries no DC load, only capacitance
@@ -85,19 +84,51 @@ pair's well and gate follow the mean of its two ends:
 
 VPR comes from a replica of the pseudo-resistor with 3600 times its W/L
 (360/4), which carries 4.6 pA in a loop closed by a follower from its
-drain. The small-signal resistance is 21.8 Tohm at typical, 48 Tohm at slow
-and 2.58 Tohm at fast (row pr_tohm of the ota bench, schematic), outside
-the project's window of 3 to 30 Tohm at both extremes, and the extracted
-OTA reads about a quarter higher. At 70 C the p+ junctions at the floating
+drain. The small-signal resistance is 21.7 Tohm at typical, 48.4 Tohm at
+slow and 2.58 Tohm at fast (row pr_tohm of the ota bench, extracted; the
+schematic reads 21.8, 48 and 2.58 Tohm), outside the project's window of
+3 to 30 Tohm at both extremes. At 70 C the p+ junctions at the floating
 gate, two with the reset switch, act as 3.39 Tohm on their own, so the fast
 corner cannot reach 3 Tohm while the switch is there. A narrower replica
-brings slow inside the window on the schematic but not on the extraction,
-and it slows overload recovery (see the failure notes).
+(212/4) brings slow to 27.9 Tohm on the schematic but 35.7 Tohm on the
+extraction, and it slows overload recovery (see the failure notes). The
+floating gate's zero sits at 0.013 Hz at typical, 0.0052 Hz at slow and
+0.12 Hz at fast (fg_zero_hz, extracted), far below the band at every
+corner.
 
 While RST_N is low, lvt switches (0.42/0.5) tie each floating gate to its
 input and hold each pseudo-resistor gate and its dc pair on VPR. VPR itself
 is never pulled, so nothing steps when RST_N rises, and each floating gate
 starts from its input's level.
+
+Layout of issel_ota
+-------------------
+
+.. image:: issel_ota_layout.png
+
+``layout/issel_ota.tcl`` draws issel_ota in Magic from the kit's device
+generators and wires it in its top cell; ``make layout`` runs it and
+``make layout-png`` draws the picture with ``layout/issel_ota_png.py``. The cell is
+310.66 by 132.90 um. On the left, CA and CB of both sides form one array of four columns by five rows
+of 14 by 14 um MIM units inside a ring of dummy units. The P side's
+nine CB units fill the two outer columns and the N side's the two inner
+ones, so both sides are centred on the array's middle line; the two CA
+units sit side by side in the middle row, each in a column of its own
+side's CB units. Each floating gate is strapped over its own units only and
+leaves the array on its own side. In the middle, the pair
+and dump units of both sides stand in two facing rows of eight, each with
+a dummy at either end, interleaved so that both sides share the rows'
+centroid; sources and gates run in the channel between the rows. The
+pseudo-resistors, their bootstrap capacitors, the gate pairs and the reset
+switches sit beside the array's exits, and the cascodes and the NMOS
+mirror on the right.
+
+signoff/issel_ota.toml judges the drawn cell alone: zero DRC errors, an
+LVS match against build/issel_ota.spice, and ota_gm on the
+capacitance-only extraction at every corner. Its planted fault,
+``tests/faults/ota_cb_off_fg.patch``, leaves one CB unit off its floating
+gate, and LVS catches it. signoff/issel.toml gives issel_ota its layout, so
+every filter bench simulates the extraction.
 
 Floating-gate walk
 ------------------
@@ -113,6 +144,106 @@ input over the last second. At typical the walks are -1.53, -0.72 and
 +0.11 and +0.80 mV at fast. The first cut's fixed-gate pair walked 186 mV
 within 1 s at 300 mV, where the input's p+ junction in the midpoint well
 conducts on every peak.
+
+Input range
+-----------
+
+The plan's port table allows 100 mV peak at codes 00 and 01, 75 mV at 10
+and 37 mV at 11, which puts OUT at 200 to 300 mV peak. The headroom record
+(``make headroom``, runs/long.toml, schematic) drives a 30 Hz tone at the
+largest input of codes 01, 10 and 11 with the code held on EN, at 1.35 V,
+and again at 0.25 to 0.75 times those inputs (``--at scale=...``). Each
+figure is the THD of OUT over the last four periods of 0.35 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input (times the port table)
+     - Code 01, slow
+     - Code 10, slow
+     - Code 11, slow
+     - Code 01, fast
+     - Code 10, fast
+     - Code 11, fast
+   * - 1
+     - -51.6 dB
+     - -20.1 dB
+     - -18.2 dB
+     - -22.2 dB
+     - -20.7 dB
+     - -20.1 dB
+   * - 0.75
+     - -55.8 dB
+     - -53.8 dB
+     - -32.8 dB
+     - -29.3 dB
+     - -27.1 dB
+     - -26.2 dB
+   * - 0.625
+     - -58.3 dB
+     - -56.7 dB
+     - -57.0 dB
+     - -33.6 dB
+     - -31.9 dB
+     - -31.1 dB
+   * - 0.5
+     - -61.2 dB
+     - -60.0 dB
+     - -60.3 dB
+     - -37.9 dB
+     - -37.2 dB
+     - -37.0 dB
+   * - 0.375
+     -
+     -
+     -
+     - -42.3 dB
+     - -42.1 dB
+     - -42.8 dB
+   * - 0.25
+     -
+     -
+     -
+     - -47.0 dB
+     - -47.1 dB
+     - -48.2 dB
+
+Slow is ss at 0 C and fast ff at 70 C, both at 1.35 V. At the slow corner
+OUT carries about 220 mV peak (0.24 to 0.68 V at code 10 with 56 mV in);
+at 75 mV in, code 10 clips at 0.17 and 0.68 V. Code 11 clips earlier,
+between 23 and 28 mV in, although OUT is then no larger than at code 10.
+At the fast corner at 1.35 V every code distorts alike at the same input
+fraction, because the transconductors themselves distort there (see
+the failure note on THD at the fast corner below 1.8 V). The input range
+that keeps THD at -38 dB or lower at both corners at 1.35 V is therefore:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Port table
+     - Slow, 1.35 V
+     - Slow and fast, 1.35 V
+   * - 00
+     - 100 mV
+     - not swept; the thd bench reads -55.6 dB at 75 mV (extracted)
+     - not swept; the thd bench reads -30.2 dB at 75 mV at fast
+       (schematic)
+   * - 01
+     - 100 mV
+     - 100 mV
+     - 37 mV
+   * - 10
+     - 75 mV
+     - 56 mV
+     - 28 mV
+   * - 11
+     - 37 mV
+     - 23 mV
+     - 14 mV
+
+The last column holds until the fast corner's distortion at low supply is
+mended; the case stands in ``signoff/pending`` as thd_fast_low_supply.
 
 Gain stage
 ----------
@@ -176,30 +307,46 @@ Changes from the plan
    * - Pair wells tied to VDD instead of the common source
      - With the wells at the source, the pair and its cascode shared
        0.26 V at the fast corner, and a sign-off run of that design read A
-       of 42 and a fast-corner THD of -17.9 dB. Body effect adds the most source-gate voltage at the
-       fast corner, and the tail keeps 252 mV at the slow corner at 1.35 V.
+       of 42 and a fast-corner THD of -17.9 dB. Body effect adds the most
+       source-gate voltage at the fast corner, and the tail keeps 305 mV
+       at the slow corner at 1.35 V (ota bench, extracted). The same body
+       effect shrinks at a lower supply, which costs THD at the fast corner
+       at 1.35 V (see Input range and the failure notes).
    * - Distributed gain: gm1 of the first biquad doubled by a second OTA,
        two load OTAs in the gain stage
      - The noise bench read 573 uV at typical on the first cut, above the
        250 uV that triggers the plan's fallback.
-   * - Pair units of 0.5/20 um (10 um2) instead of about 35 um2
-     - A 1 um unit gave A of 12 at the fast corner while the wells were at
-       the source. With the wells at VDD the wider unit has not been tried
-       again; the mismatch rows now miss in 7 of 450 sample figures.
    * - lvt pseudo-resistors with a replica loop instead of a diode replica
      - The lvt device needs its gate above its source, which a diode cannot
        produce.
-   * - RST_N input on issel_bias and issel_core
-     - The supply ramp couples into the floating gates through the
-       pair's gate-well capacitance; without a reset the fast corner took
-       over a second to start.
+   * - Each pseudo-resistor's gate coupled to its driven well by a 300 fF
+       capacitor, with its dc through a second pair from VPR2, instead of a
+       low-current follower of the well
+     - A capacitor carries the well's swing at signal frequency with no
+       bias current, offset or noise of its own, and VPR2 comes from a copy
+       of the replica loop, so the second pair conducts like the main one at
+       every corner.
+   * - Reset switches in issel_ota and issel_gmsw: while RST_N is low, each
+       floating gate is tied to its input and each pseudo-resistor gate to
+       VPR; issel_bias has no reset
+     - The supply ramp couples into the floating gates through the pair's
+       gate-well capacitance, and pulling VPR low for reset made it
+       overshoot to 1.17 V at release at the fast corner.
    * - C1 and C2 return to VCM
      - The biquad nodes then start near their operating point, instead of
        slewing C2 from 0 V with a few nanoamps.
-   * - Tail currents of 22.2 nA (four units); Gm 3.07 nA/V instead of
-       2.9 nA/V
-     - The tail is made of whole 5.56 nA units; fc stays between 23.6 and
-       33.1 Hz.
+   * - Tail currents of 22.2 nA (four units); Gm 3.28 nA/V at typical
+       (ota bench, extracted) instead of 2.9 nA/V
+     - The tail is made of whole 5.56 nA units.
+   * - C1 and C2 node totals of 4.27 and 79.4 pF instead of 4 and 74 pF
+     - Both are scaled by the same 7 %, which keeps Q and puts fc on
+       26.5 Hz at the measured Gm and input loads.
+   * - A cascode and nfet steering per group in issel_gmsw
+     - With shared output and dump cascodes the units' drain voltages
+       changed with the code, and code 11 reached 7.82 of 8 units.
+   * - Input range per code at 1.35 V lower than the port table at codes 10
+       and 11, and at every code at the fast corner
+     - The headroom record (see Input range).
 
 Records outside CI
 ------------------
@@ -212,10 +359,11 @@ Records outside CI
      - Result (typical corner)
    * - Overload recovery: 100 mV at code 11 for 1 s, then 5 mV
      - make overload
-     - Not recovered: the gain is -5.05 dB against 18.00 dB at the end of
-       the 1.5 s after the step. The clipped nodes drive the
-       pseudo-resistors out of their linear range, and the floating gates
-       return with R C of tens of seconds. Asserting RST_N restores them.
+     - Present design (schematic, with C1 and C2 scaled): the gain is within
+       1 dB of the reference run's 17.92 dB 66.0 ms after the step. First
+       cut (fixed-gate pseudo-resistors): not recovered, -5.05 dB against
+       18.00 dB at the end of the 1.5 s after the step. With a 212/4
+       replica: not recovered, 16.69 dB against 17.93 dB at the end.
    * - Whole filter under the thd tone (75 mV, 30 Hz, code 00) for 30 s,
        windows of four periods ending at 0.3, 10, 20 and 30 s
      - make longthd
@@ -240,12 +388,23 @@ Records outside CI
        -0.2 mV at 5 s. VPR still overshoots from the supply ramp (1.01 V at
        fast) but settles within the 20 ms of reset, and nothing follows it
        after release.
-   * - Crossings: fast and hot at 1.35 V, slow and cold
+   * - Crossings: slow and cold, fast and hot at 1.35 V, and the MIM and
+       resistor corners against the opposite transistor corner
      - make crossings
-     - At the fast corner at 1.35 V, A is 326, fc 31.5 Hz and step_11
-       17.57 dB; at the slow corner (1.35 V, 0 C) A is 914 and the tail
-       keeps 252 mV. The MIM corner against the transistor corner has not
-       been run.
+     - Extracted OTA (CMB still 6.56 um), runs/crossings.toml. ss, 0 C,
+       1.35 V: A 563, tail 305 mV, fc 24.9 Hz, step_11 18.02 dB, THD
+       -56.1 dB. ff, 70 C, 1.35 V: A 201, fc 27.7 Hz, step_11 17.98 dB, THD
+       -32.3 dB (listed as thd_fast_low_supply). ff, 70 C, 1.8 V with high
+       MIM and resistors: A 321, fc 25.9 Hz, step_11 18.00 dB, THD -46.1 dB.
+       ss, 0 C, 1.35 V with low MIM and resistors: A 557, fc 27.8 Hz,
+       step_11 18.02 dB, THD -56.9 dB. pr_tohm reads 48.4 Tohm at both slow
+       crossings and 2.58 and 2.62 Tohm at the fast ones. A at ff, 70 C and
+       1.35 V is under the 300 of the project's row gain_a, which is judged
+       at the three sign-off corners, where fast is at 1.8 V; the gain rows
+       still hold at this crossing.
+   * - OUT's swing at the largest input per code at 1.35 V
+     - make headroom
+     - See Input range.
    * - Transient with the clock running for the whole record
      - make tran-timing
      - 3743 s of CPU against 46.9 s with the clock held; the gain at

@@ -239,4 +239,52 @@ stepping ran out of its 500 iterations, and the transient fallback left the
 band-pass nodes off VCM, which the ac bench reports as an error. The
 netlists of the schematic and the extracted OTA have the same devices and
 nets apart from dummies and capacitors. With itl1 at 5000, true gmin stepping
-completes in each of these cases.
+completes in each of these cases. A clean-clone run with the extracted OTA
+and the rescaled C1 and C2 then fell back to the transient op again in the
+ac runs at typical and in slow 1.35 V samples 4, 6, 8 and 10; each log
+begins with a singular matrix at a node between an NMOS mirror and its
+cascode. Re-run as copies of the same decks, all five converged with a
+pivot tolerance of 1e-21 and with the KLU solver, whose gains agreed within
+0.01 dB, and KLU took a third of the time. The ac deck now sets KLU. The
+other benches keep the sparse solver: ngspice has no noise analysis with
+KLU, and at typical the ota bench's floating-gate offset read 1.69 mV with
+KLU against 0.40 mV without it, so where a bench reads the floating gate's
+dc level, the solver's precision shows.
+
+THD at the fast corner below 1.8 V
+----------------------------------
+The thd bench at the fast corner's process and temperature (ff, 70 C)
+reads -45.7 dB at 1.8 V, but -35.8 dB at 1.5 V and -30.2 dB at 1.35 V
+(``signoff sim signoff/issel.toml thd --corner fast --at vdd=1.35,1.5
+--schematic``), against the specification's -38 dB over 1.35 to 1.8 V.
+Biquad 1's band-pass node already reads -34.3 dB at 1.35 V, so the
+transconductors distort before the gain stage. The pair's wells sit on VDD,
+and at 1.35 V the smaller body effect lowers the pair's source-gate voltage:
+the common source sits at 0.80 V, the pair keeps 148 mV of source-drain
+voltage and the output cascode 0.20 V at rest, which a 150 mV peak at the
+band-pass node brings down to 50 mV. Three runs of the same deck at
+1.35 V, each a copy with one change: the pair wells on a separate 1.8 V
+supply read -38.7 dB; VBPC raised by 37 and 60 mV (cascode-bias diode RD
+0.84 and 1.68 um wide instead of 0.42), which gives the cascodes headroom
+but takes it from the pair, read -30.9 and -30.3 dB. The common source has
+to rise at the fast corner without losing the slow corner's tail headroom,
+for example by a higher current density in the pair units at the same area,
+which costs Gm at the slow corner where fc is 22.4 Hz. The case is listed
+in signoff/pending as thd_fast_low_supply.
+
+Walk of the extracted OTA
+-------------------------
+With the drawn issel_ota in the prwalk bench, the floating gate fed from
+OUT's 300 mV walked 56.1 mV at typical (extracted, CMB 6.56 um as on the
+schematic), against 1.0 mV on the schematic. The extraction puts about
+35 fF from each pseudo-resistor well to ground (26 fF of it the nwell to
+the substrate, which the schematic's devices do not carry) and 9 fF to the
+input, so the well swung at 0.49 of the input instead of (1 + alpha)/2 =
+0.55. CMB at 5.41 um restores 0.55 on paper and read 27.5, 20.8 and
+33.3 mV at typical, slow and fast; copies of the typical deck with CMB at
+6.0, 5.0, 4.6, 4.4 and 4.2 um read 41.7, 17.7, 8.1, 3.5 and -2.9 mV, and
+at 4.4 um slow and fast read -5.4 and +10.9 mV. The fixed parasitic does
+not follow the MIM corner (cap high at slow, cap low at fast), so the
+ratio, and with it the walk, moves 16 mV between the two corners. CMB is
+4.3 um, which centres the two corners. A divider with larger CMA and CMB
+would weigh the fixed 35 fF less.

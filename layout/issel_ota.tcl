@@ -10,8 +10,8 @@ set kinds {
     dump     {pfet_01v8_lvt 10 4 1}
     mirror   {nfet_01v8 16 20 1}
     mirrorc  {nfet_01v8 8 1 1}
-    cma      {cap_mim_m3_1 7.28 7.28}
-    cmb      {cap_mim_m3_1 6.56 6.56}
+    cma      {cap_mim_m3_1 10.3 10.3}
+    cmb      {cap_mim_m3_1 7.72 7.72}
     cg       {cap_mim_m3_1 12.1 12.1}
 }
 

@@ -1,11 +1,13 @@
 * issel_biquad_caps: C1 at BP and C2 at LP, both returned to VCM, and the wiring of both nodes
 .subckt issel_biquad_caps BP LP VCM VSS
-* c1 is the 4.27 pF node total less three OTA inputs of CA(1 - alpha) = 0.35 pF and 60 fF of wiring;
-* both totals sit 7 % above 4 and 74 pF, which puts fc on 26.5 Hz at the measured Gm
-XC1_1 BP VCM sky130_fd_pr__cap_mim_m3_1 W=19.85 L=19.85
-XC1_2 BP VCM sky130_fd_pr__cap_mim_m3_1 W=19.85 L=19.85
-XC1_3 BP VCM sky130_fd_pr__cap_mim_m3_1 W=19.85 L=19.85
-XC1_4 BP VCM sky130_fd_pr__cap_mim_m3_1 W=19.85 L=19.85
+* c1 is the 4.27 pF node total less three OTA inputs and 60 fF of wiring; each input loads it
+* through CA and through the pseudo-resistor's well divider, about 50 fF more since that divider
+* doubled, so the units went from 19.85 to 19.61 um; both totals sit 7 % above 4 and 74 pF,
+* which puts fc on 26.5 Hz at the measured Gm
+XC1_1 BP VCM sky130_fd_pr__cap_mim_m3_1 W=19.61 L=19.61
+XC1_2 BP VCM sky130_fd_pr__cap_mim_m3_1 W=19.61 L=19.61
+XC1_3 BP VCM sky130_fd_pr__cap_mim_m3_1 W=19.61 L=19.61
+XC1_4 BP VCM sky130_fd_pr__cap_mim_m3_1 W=19.61 L=19.61
 
 * c2 is the 79.4 pF node total less one OTA input and wiring
 XC2_1 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30

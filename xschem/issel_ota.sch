@@ -393,16 +393,21 @@ C {devices/lab_pin.sym} 800 1200 0 0 {name=l62 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 860 1150 0 1 {name=l63 sig_type=std_logic lab=MN}
 C {devices/lab_pin.sym} 860 1250 0 1 {name=l64 sig_type=std_logic lab=FGN}
 T {midpoint divider: the well of each pair sits at (1 + alpha)/2 of its input's swing,
-halfway between the input and the floating gate, so both devices see equal swings} 1060 1330 0 0 0.3 0.3 {}
+halfway between the input and the floating gate, so both devices see equal swings;
+cma 10.3 x 10.3 (220 fF), cmb 7.72 x 7.72 (125 fF): the drawn well adds about
+35 fF to ground (nwell to substrate and wiring) and 9 fF to the input, which the
+schematic cannot carry and which does not follow the mim corner, so the divider is
+twice the size it needs without them, and cmb centres the extracted walk between
+slow and fast} 1060 1330 0 0 0.3 0.3 {}
 T {gate bootstrap: cg ties the pair's gate to its well at signal frequency, so the
 gate-to-well voltage and the conduction stay fixed and the current is odd in the voltage} 1060 1390 0 0 0.3 0.3 {}
 T {gate dc from VPR through a pair like the main one with its gates on VPR2 = VPR + (VPR - VCM), so it
 conducts like the main pair at every corner and cg sets the gate at every signal frequency; reset
 switches 0.42/0.5 hold the floating gate on its input, and the gate and its pair on VPR, while RST_N is low} 1580 1330 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1500 0 0 {name=CMAP model=cap_mim_m3_1 W=7.28 L=7.28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1500 0 0 {name=CMAP model=cap_mim_m3_1 W=10.3 L=10.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1470 0 1 {name=l901 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 1100 1530 0 1 {name=l902 sig_type=std_logic lab=MP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1500 0 0 {name=CMBP model=cap_mim_m3_1 W=6.56 L=6.56 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1500 0 0 {name=CMBP model=cap_mim_m3_1 W=7.72 L=7.72 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 1470 0 1 {name=l903 sig_type=std_logic lab=MP}
 C {devices/lab_pin.sym} 1260 1530 0 1 {name=l904 sig_type=std_logic lab=VCM}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 1500 0 0 {name=CGP model=cap_mim_m3_1 W=12.1 L=12.1 MF=1 spiceprefix=X}
@@ -498,10 +503,10 @@ C {devices/lab_pin.sym} 2600 1530 0 1 {name=l923 sig_type=std_logic lab=QP}
 C {devices/lab_pin.sym} 2560 1500 0 0 {name=l924 sig_type=std_logic lab=RST_N}
 C {devices/lab_pin.sym} 2600 1470 0 1 {name=l925 sig_type=std_logic lab=VPR}
 C {devices/lab_pin.sym} 2600 1500 0 1 {name=l926 sig_type=std_logic lab=QP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1800 0 0 {name=CMAN model=cap_mim_m3_1 W=7.28 L=7.28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1800 0 0 {name=CMAN model=cap_mim_m3_1 W=10.3 L=10.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1770 0 1 {name=l927 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 1100 1830 0 1 {name=l928 sig_type=std_logic lab=MN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1800 0 0 {name=CMBN model=cap_mim_m3_1 W=6.56 L=6.56 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1800 0 0 {name=CMBN model=cap_mim_m3_1 W=7.72 L=7.72 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 1770 0 1 {name=l929 sig_type=std_logic lab=MN}
 C {devices/lab_pin.sym} 1260 1830 0 1 {name=l930 sig_type=std_logic lab=VCM}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 1800 0 0 {name=CGN model=cap_mim_m3_1 W=12.1 L=12.1 MF=1 spiceprefix=X}
