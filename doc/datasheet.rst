@@ -69,9 +69,15 @@ pseudo-resistors (0.42/20) to its own input. A pair with a fixed gate
 rectifies a large tone and walks the floating gate off its input, so the
 pair's well and gate follow the mean of its two ends:
 
-- the well (MP, MN) is coupled to the input by CMA and to VCM by CMB, which
-  put it at (1 + alpha)/2 of the input swing, halfway between the input and
-  the floating gate, so both devices carry equal swings;
+- the well (MP, MN) is coupled to the input by CMA (10.3 by 10.3 um,
+  220 fF) and to VCM by CMB (7.72 by 7.72 um, 125 fF), which put it near
+  (1 + alpha)/2 of the input swing, halfway between the input and the
+  floating gate, so both devices carry equal swings. The drawn well adds
+  about 35 fF to ground, most of it the nwell's junction to the substrate,
+  and 9 fF to the input; CMB is sized for the extracted cell, and the
+  divider is twice the size that the ratio alone needs so that this fixed
+  capacitance, which does not follow the MIM corner, weighs half as much
+  (see the failure notes);
 - the gate (GP, GN) is coupled to the well by a 300 fF bootstrap capacitor
   CG, so the gate-to-well voltage, and with it the pair's conduction, stays
   fixed at signal frequency and the current is odd in the voltage across

@@ -285,6 +285,51 @@ input, so the well swung at 0.49 of the input instead of (1 + alpha)/2 =
 6.0, 5.0, 4.6, 4.4 and 4.2 um read 41.7, 17.7, 8.1, 3.5 and -2.9 mV, and
 at 4.4 um slow and fast read -5.4 and +10.9 mV. The fixed parasitic does
 not follow the MIM corner (cap high at slow, cap low at fast), so the
-ratio, and with it the walk, moves 16 mV between the two corners. CMB is
-4.3 um, which centres the two corners. A divider with larger CMA and CMB
-would weigh the fixed 35 fF less.
+ratio, and with it the walk, moves 16 mV between the two corners: at
+4.3 um the walk read 2.5, -9.5 and +7.0 mV at typical, slow and fast, and
+30 samples at slow 6.0 to 10.6 mV, with two samples stopped by a timestep
+failure. Doubling the divider halves the weight of the fixed 35 fF: with
+CMA 10.3 um, copies of the slow and fast decks read -21.3 and -9.5 mV at
+slow and -11.4 and -0.6 mV at fast for CMB 7.0 and 7.5 um, and CMB 7.72 um
+centres them. The drawn OTA with CMA 10.3 and CMB 7.72 um reads 1.7, 4.0
+and 5.7 mV at typical, slow and fast (``signoff sim signoff/issel.toml
+prwalk --samples 0``, extracted). The larger CMA loads each input with
+about 50 fF more, which moved fc from 26.52 to 26.27 Hz at typical; C1's
+units went from 19.85 to 19.61 um, and fc reads 26.48 Hz (ac bench,
+typical, extracted). On the schematic, which lacks the well's fixed
+capacitance, the same divider sets the well too high, so the schematic no
+longer shows the walk of the drawn cell.
+
+Reset at the fast corner with the extracted OTA
+-----------------------------------------------
+The clean-clone run with the drawn OTA and the doubled well divider read
+out_reset_mv of 17.4, 3.4 and 69.1 mV at typical, slow and fast; at fast
+OUT was 134 mV below VCM 0.2 s after the supply ramp at code 11. The
+schematic had read at most 8.3 mV. The reset switches hold each floating
+gate on its input and each pseudo-resistor gate on VPR, but nothing holds
+the pseudo-resistor's well, which the supply ramp sets through CMA and CMB
+and only its junctions bring back to its input's level. At 70 C those
+junctions conduct most, and a floating-gate error is multiplied by
+1/alpha, about 11, at the load OTAs' inputs, which set OUT's level. A
+third switch per side from each well to its input while RST_N is low is
+the likely mend; it has not been drawn or simulated, and out_reset_mv is
+listed in signoff/pending.
+
+Walk runs stopped by the timestep
+---------------------------------
+In the same run, 3 of the 30 prwalk samples at slow stopped 8.9 s or so
+into the record with too small a timestep at the internal drain node of
+the VPR2 follower in issel_bias, although the deck integrates with gear.
+The 27 others read 3.3 to 4.7 mV. fg_rectify_mc is listed in
+signoff/pending until every sample runs.
+
+Code 00 gain across mismatch
+----------------------------
+The same run read gain_00 from -1.61 to +0.69 dB over the 90 samples at
+1.35 V, with a mean of -0.47 dB and a standard deviation of 0.50 dB; slow
+sample 10 (-1.61 dB) and typical sample 10 (-1.52 dB) fell outside
+1.5 dB. At typical the nominal gain was -0.33 dB: 5.92 dB across biquad 1
+for 6.02, -0.08 dB across biquad 2 and -6.16 dB across the gain stage
+for -6.02. issel_gmsw's CA went from 17.15 to 17.7 um, 6.5 % larger than a
+CB unit, which raises its alpha and all four gains by 0.49 dB: gain_00 is
++0.17 dB at typical (ac bench, extracted), and the steps are unchanged.

@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {ca, cb: mim units 17.15 x 17.15 um, alpha 0.090 to 0.092
-with the gate load of nine 1.75/20 units} -60 -130 0 0 0.3 0.3 {}
+T {cb: mim units 17.15 x 17.15 um; ca 17.7 x 17.7 um, 6.5 % larger, raises its alpha by
+about 6 %, which centres code 00 on 0 dB
+against the biquads' finite gain and the load otas (-0.33 dB with equal units)} -60 -130 0 0 0.3 0.3 {}
 T {cb: nine equal units} 440 -130 0 0 0.3 0.3 {}
 T {estimated floating-gate
 wiring, 30 fF} 940 -130 0 0 0.3 0.3 {}
@@ -240,10 +241,10 @@ C {devices/opin.sym} -400 70 0 0 {name=p10 lab=OUT}
 C {devices/ipin.sym} -400 100 0 0 {name=p11 lab=EN0}
 C {devices/ipin.sym} -400 130 0 0 {name=p12 lab=EN1}
 C {devices/ipin.sym} -400 160 0 0 {name=p13 lab=EN2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CAP model=cap_mim_m3_1 W=17.15 L=17.15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CAP model=cap_mim_m3_1 W=17.7 L=17.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -50 0 1 {name=l1 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 0 50 0 1 {name=l2 sig_type=std_logic lab=FGP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=CAN model=cap_mim_m3_1 W=17.15 L=17.15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=CAN model=cap_mim_m3_1 W=17.7 L=17.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -50 0 1 {name=l3 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 200 50 0 1 {name=l4 sig_type=std_logic lab=FGN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=CBP[9:1] model=cap_mim_m3_1 W=17.15 L=17.15 MF=1 spiceprefix=X}
