@@ -6,7 +6,9 @@ a worked case could show, a second reading added two cases, and a review
 of the first cut with its runs added R11 to R18. Each
 finding is kept here with the case that fails, its severity, what was done
 about it and the test or run that covers it. Runs are named by their
-signoff bench and corner. Every figure is from the schematic.
+signoff bench and corner, and each says whether it comes from the
+schematic or from the capacitance-only extraction of the drawn issel_ota
+(extracted), which every sign-off bench now simulates.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +25,9 @@ signoff bench and corner. Every figure is from the schematic.
        2.4 dB.
      - blocking
      - Cascoded output units and NMOS mirror. With the pair's wells at VDD,
-       A is 762 at typical (ota bench) and 326 at the fast corner at 1.35 V
-       (make crossings).
+       A is 466, 568 and 315 at typical, slow and fast (ota bench,
+       extracted), and 201 at ff, 70 C and 1.35 V (make crossings,
+       extracted), where the gain rows still hold.
      - Row gain_a of the ota bench at every corner; the ac bench at every
        code.
    * - R2
@@ -48,8 +51,8 @@ signoff bench and corner. Every figure is from the schematic.
    * - R4
      - Too many units load the floating gate and pull alpha under 0.085.
      - serious
-     - Six units per side of 10 um2 each; alpha measured 0.097 from an AC
-       run of issel_ota.
+     - Six units per side of 35 um2 each; alpha is 0.094 at every corner
+       (ota bench, extracted).
      - alpha of the ota bench.
    * - R5
      - White noise exceeds the budget at the corners.
@@ -71,18 +74,19 @@ signoff bench and corner. Every figure is from the schematic.
    * - R7
      - VCM of 0.6 V leaves the PMOS tail under 100 mV at 1.35 V.
      - serious
-     - VCM is 0.45 V and the pair is lvt. The tail keeps 252 mV at the slow
-       corner at 1.35 V.
+     - VCM is 0.45 V and the pair is lvt. The tail keeps 305 mV at the slow
+       corner at 1.35 V (ota bench, extracted).
      - Row tail_vsd_mv at 1.35 V at every corner.
    * - R8
      - Codes 10 and 11 cannot take a 100 mV input, and recovery from
        overload is slow.
      - serious
-     - Input range per code is stated in the datasheet. The overload run
-       has not recovered 1.5 s after the step (-5.05 dB against 18.00 dB),
-       so the finding stays open; asserting RST_N restores the floating
-       gates.
-     - make overload (runs/long.toml, typical corner), recorded in the
+     - Input range per code is stated in the datasheet from the headroom
+       record at 1.35 V, and is lower than the port table at codes 10 and
+       11. With the driven-well pseudo-resistors the gain is within 1 dB
+       66 ms after 1 s of 100 mV at code 11 (schematic); the first cut had
+       not recovered 1.5 s after the step.
+     - make overload and make headroom (runs/long.toml), recorded in the
        datasheet.
    * - R9
      - A clock running through whole transients costs hours of CPU time.
@@ -152,8 +156,8 @@ signoff bench and corner. Every figure is from the schematic.
      - A follower per pair spreads R out of its window across mismatch.
      - minor
      - No follower is used; R is read on every sample.
-     - Row pr_tohm_mc, 30 samples at slow. Open, since the nominal slow
-       corner already reads 48 Tohm.
+     - Row pr_tohm_mc, 30 samples at slow. Open: the nominal slow corner
+       reads 48.4 Tohm (extracted), and the samples 35.7 to 79.2 Tohm.
    * - R17
      - The stab bench keeps its own copy of the biquad's capacitors.
      - minor
@@ -175,5 +179,8 @@ signoff bench and corner. Every figure is from the schematic.
        2 Tohm, and no row holds R.
      - serious
      - Every bench runs at gmin 1e-18 through the sign-off configuration.
-       R is 14 Tohm at typical, 29 Tohm at slow and 3.4 Tohm at fast.
+       R is 21.7 Tohm at typical, 48.4 Tohm at slow and 2.58 Tohm at fast
+       (ota bench, extracted), outside 3 to 30 Tohm at both extremes: the
+       reset switch's junction at the floating gate sets a floor near
+       3.4 Tohm at 70 C, and the row stays open.
      - Row pr_tohm of the ota bench at every corner.

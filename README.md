@@ -12,9 +12,9 @@ from 1.5 V (power bench, typical corner).
 ```
              biquad 1 (gm1 doubled)     biquad 2                gain stage
 IN --10k--> [gm1 gm1 gm2 gm3 gm4] -BP1-> [gm1 gm2 gm3 gm4] -BP2-> [gmsw(n) into two load OTAs] --> OUT (2 pF)
-              C1 = 4 pF, C2 = 74 pF        C1, C2                   gain n/2, n = 1, 2, 4, 8
+              C1 = 4.27, C2 = 79.4 pF       C1, C2                   gain n/2, n = 1, 2, 4, 8
                   ^                           ^                          ^
-IREF --> [issel_bias: tails, cascode biases, pseudo-resistor gate bias, reset of the floating gates]
+IREF --> [issel_bias: tails, cascode biases, pseudo-resistor gate biases VPR and VPR2]
 S1 S2 CLK RST_N --> [issel_ctrl, sky130_fd_sc_hd cells] --> EN0 EN1 EN2 ----+
 VCM (0.45 V) --10k--> every CB plate, C1 and C2 return, the OTAs' reference inputs
 ```
