@@ -16,13 +16,14 @@ CIREF iref 0 0.2p
 * input at rest through the source impedance
 RIN vcms in 10k
 
-* code 11 through kit buffers; RST_N low for 20 ms, then high with a 5 ns edge
+* code 11 through kit buffers; RST_N low for 50 ms, the datasheet's minimum after
+* the supply ramp, then high with a 5 ns edge
 VEN en 0 PWL(0 0 100u {vdd})
 REN en ena 1k
 XB0 ena 0 0 vdd vdd en0 sky130_fd_sc_hd__buf_1
 XB1 ena 0 0 vdd vdd en1 sky130_fd_sc_hd__buf_1
 XB2 ena 0 0 vdd vdd en2 sky130_fd_sc_hd__buf_1
-VRST rstd 0 PWL(0 0 20m 0 20.000005m {vdd})
+VRST rstd 0 PWL(0 0 50m 0 50.000005m {vdd})
 RRST rstd rst_n 1k
 
 XDUT vdd 0 iref in vcm en0 en1 en2 rst_n out issel_core

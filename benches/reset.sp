@@ -1,4 +1,4 @@
-* issel_core at code 11 from reset: OUT's level against VCM 0.2 s after RST_N rises
+* issel_core at code 11 from reset: OUT's level against VCM 0.2 to 0.25 s after RST_N rises
 .include benches/reset.cir
 .control
 save v(out) v(vcm) v(xdut.vpr) v(xdut.bp1) v(xdut.bp2)

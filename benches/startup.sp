@@ -21,12 +21,12 @@ VSIG ins vcms SIN(0 20m 26.5)
 RIN ins in 10k
 
 * pins through 1 kohm with 5 ns edges: the power-on reset holds RST_N low for
-* 20 ms, eight clock cycles then load code 01, and the clock holds low for the
+* 50 ms, the datasheet's minimum, eight clock cycles then load code 01, and the clock holds low for the
 * rest of the run
 VS1 s1d 0 PWL(0 0 100u {vdd})
 VS2 s2d 0 0
-VRST rstd 0 PWL(0 0 20m 0 20.000005m {vdd})
-VCLK clkd 0 PULSE(0 {vdd} 20.05m 5n 5n 15.254u 30.518u 8)
+VRST rstd 0 PWL(0 0 50m 0 50.000005m {vdd})
+VCLK clkd 0 PULSE(0 {vdd} 50.05m 5n 5n 15.254u 30.518u 8)
 RS1 s1d s1 1k
 RS2 s2d s2 1k
 RRST rstd rst_n 1k

@@ -45,7 +45,9 @@ Pins
      - 32.768 kHz; it needs to run only while a code loads
    * - RST_N
      - digital in
-     - active low; code 00, and every floating gate is tied to its input
+     - active low, for at least 50 ms after VDD has risen (see Start-up);
+       code 00, and every floating gate and pseudo-resistor well is tied to
+       its input
    * - OUT
      - analog out
      - output at VCM, up to 2 pF
@@ -102,10 +104,15 @@ floating gate's zero sits at 0.013 Hz at typical, 0.0052 Hz at slow and
 0.12 Hz at fast (fg_zero_hz, extracted), far below the band at every
 corner.
 
-While RST_N is low, lvt switches (0.42/0.5) tie each floating gate to its
-input and hold each pseudo-resistor gate and its dc pair on VPR. VPR itself
-is never pulled, so nothing steps when RST_N rises, and each floating gate
-starts from its input's level.
+While RST_N is low, lvt switches (0.42/0.5) tie each floating gate and each
+pseudo-resistor well to its input and hold each pseudo-resistor gate and its
+dc pair on VPR. VPR itself is never pulled, so each floating gate and well
+starts from its input's level. Those switches hang every gate and its
+bootstrap capacitor on VPR during reset, which slows VPR's settling after
+the supply ramp: held in reset, VPR is within 1 mV of its final level
+15 ms after the ramp at fast, 30 ms at typical and 40 ms at slow (copies of
+the reset deck, extracted), so RST_N has to stay low for 50 ms (see
+Start-up).
 
 Layout of issel_ota
 -------------------

@@ -311,9 +311,28 @@ the pseudo-resistor's well, which the supply ramp sets through CMA and CMB
 and only its junctions bring back to its input's level. At 70 C those
 junctions conduct most, and a floating-gate error is multiplied by
 1/alpha, about 11, at the load OTAs' inputs, which set OUT's level. A
-third switch per side from each well to its input while RST_N is low is
-the likely mend; it has not been drawn or simulated, and out_reset_mv is
-listed in signoff/pending.
+third switch per side (0.42/0.5, like the others) now ties each well to its
+input while RST_N is low, drawn in issel_ota beside its pseudo-resistor and
+added to issel_gmsw's schematic. With the switch in issel_ota alone the
+reset bench read 36.6, 3.2 and 11.5 mV at typical, slow and fast, and with
+it in both blocks 39.2, 2.8 and 3.7 mV (extracted). A copy of the typical
+deck that printed every floating gate, well and gate showed the cause at
+typical: VPR was still at 613.7 mV when RST_N rose at 20 ms, against
+576.7 mV settled, because during reset the switches hang every
+pseudo-resistor gate with its 300 fF bootstrap capacitor on VPR, so each
+gate was released 37 mV high and then relaxed over seconds. At slow VPR
+stays near 0.74 V until about 25 ms and settles at 0.41 V near 40 ms, so a
+20 ms reset left every gate 0.33 V high and the pseudo-resistors nearly
+off, which the small slow-corner figure hid. The RST_N edge also lifts each
+well by about 27 mV through the switches' gate capacitance, which then
+relaxes through the pseudo-resistors. Copies of the deck with RST_N
+released at 30 and 40 ms read 8.0 mV at typical (30 ms) and 2.6, 12.0 and
+3.2 mV at typical, slow and fast (40 ms). RST_N must therefore stay low for
+50 ms after the supply has risen, which the datasheet states; the reset and
+startup benches now release it at 50 ms, and the reset bench reads 2.6,
+2.3 and 3.3 mV (``signoff sim signoff/issel.toml reset --samples 0``,
+extracted). The new switch's junction from the input to the well lowers
+pr_tohm at fast from 2.58 to 2.22 Tohm (ota bench, extracted).
 
 Walk runs stopped by the timestep
 ---------------------------------

@@ -70,6 +70,7 @@ set columns [list \
         {gatepair {VPR QP GP} {VPR2 t w} {QP b e}}
         {cg {MP GP} e}
         {pseudo {INP MP} {GP t e} {MP b e}}
+        {switch {INP MP} {RST_N b e} {MP t e}}
     } \
     west [concat {
         {cma {INP MP} w}
@@ -84,6 +85,7 @@ set columns [list \
         {cma {INN MN} e}
     }] \
     ngate {
+        {switch {MN INN} {RST_N t w} {MN b w}}
         {pseudo {MN INN} {GN b w} {MN t w}}
         {cg {MN GN} w}
         {gatepair {GN QN VPR} {VPR2 b e} {QN t w}}
@@ -103,7 +105,7 @@ set columns [list \
 
 # the device that align names sits at y = 0, or level with another column's device;
 # transistors lean as justify says, capacitors towards their exit
-set align {west {4} east {0} pgate {4 west 2} ngate {0 east 9}}
+set align {west {4} east {0} pgate {4 west 2} ngate {1 east 9}}
 set justify {pgate e west e east w ngate w}
 
 # channels that two column sides share

@@ -25,7 +25,9 @@ above VCM so VCM carries no dc} -100 1220 0 0 0.3 0.3 {}
 T {replica of the pseudo-resistor, lvt 360/4 in 36 fingers,
 3600 times its W/L} 460 1220 0 0 0.3 0.3 {}
 T {follower 20/1 from RD to RG closes the loop,
-regular vt keeps RD in range at every corner} 460 1650 0 0 0.3 0.3 {}
+regular vt keeps RD in range at every corner; drawn without nrd and nrs,
+whose internal node a few ohms from VSS stalled the timestep of long
+walk runs, and which drop under 0.1 uV at its 5.56 nA} 460 1650 0 0 0.3 0.3 {}
 T {two units feed RG} 1020 1220 0 0 0.3 0.3 {}
 T {lvt diode 1/16 matched to the follower, shifts RG down by the
 same v_sg to VPR; NS 2/8 sinks one unit so both carry 5.56 nA} 1300 1220 0 0 0.3 0.3 {}
@@ -680,7 +682,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
+nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -924,7 +926,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
+nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X

@@ -1076,7 +1076,8 @@ T {gate bootstrap: cg ties the pair's gate to its well at signal frequency, so t
 gate-to-well voltage and the conduction stay fixed and the current is odd in the voltage} 1060 2390 0 0 0.3 0.3 {}
 T {gate dc from VPR through a pair like the main one with its gates on VPR2 = VPR + (VPR - VCM), so it
 conducts like the main pair at every corner and cg sets the gate at every signal frequency; reset
-switches 0.42/0.5 hold the floating gate on its input, and the gate and its pair on VPR, while RST_N is low} 1580 2330 0 0 0.3 0.3 {}
+switches 0.42/0.5 hold the floating gate and the well on its input, and the gate and its pair on VPR,
+while RST_N is low, so every node of the pair starts from its input's level} 1580 2330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 2500 0 0 {name=CMAP model=cap_mim_m3_1 W=7.28 L=7.28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 2470 0 1 {name=l901 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 1100 2530 0 1 {name=l902 sig_type=std_logic lab=MP}
@@ -1275,3 +1276,39 @@ C {devices/lab_pin.sym} 2600 2830 0 1 {name=l949 sig_type=std_logic lab=QN}
 C {devices/lab_pin.sym} 2560 2800 0 0 {name=l950 sig_type=std_logic lab=RST_N}
 C {devices/lab_pin.sym} 2600 2770 0 1 {name=l951 sig_type=std_logic lab=VPR}
 C {devices/lab_pin.sym} 2600 2800 0 1 {name=l952 sig_type=std_logic lab=QN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2820 2500 0 0 {name=SMP
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2840 2530 0 1 {name=l953 sig_type=std_logic lab=MP}
+C {devices/lab_pin.sym} 2800 2500 0 0 {name=l954 sig_type=std_logic lab=RST_N}
+C {devices/lab_pin.sym} 2840 2470 0 1 {name=l955 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 2840 2500 0 1 {name=l956 sig_type=std_logic lab=MP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2820 2800 0 0 {name=SMN
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2840 2830 0 1 {name=l957 sig_type=std_logic lab=MN}
+C {devices/lab_pin.sym} 2800 2800 0 0 {name=l958 sig_type=std_logic lab=RST_N}
+C {devices/lab_pin.sym} 2840 2770 0 1 {name=l959 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 2840 2800 0 1 {name=l960 sig_type=std_logic lab=MN}
