@@ -105,11 +105,6 @@ crossings: all
 		exit 1; \
 	fi
 
-# the layout picture of the datasheet, from the GDS of make layout
-.PHONY: layout-png
-layout-png: layout
-	$(PYTHON_EXE) layout/issel_ota_png.py
-
 # datasheet plots, from the runs of make tt
 .PHONY: plots
 plots: deps

@@ -35,13 +35,14 @@ RCLK clkd clk 1k
 XDUT vdd 0 iref in vcm s1 s2 clk rst_n out issel
 CL out 0 2p
 
-* the logic switches under gear: with trapezoidal steps the EN0 flop of issel_ctrl
-* failed to load, which tighter reltol and gear both cure
-.option method=gear
+* the logic switches under gear and a reltol of 1e-4: with trapezoidal steps the
+* EN0 flop of issel_ctrl failed to load, and with gear alone the flops of the
+* fast corner lost their state on every third clock edge after a 50 ms reset
+.option method=gear reltol=1e-4
 .control
-save v(out) v(in) v(xdut.en0)
+save v(out) v(in) v(xdut.en0) v(vdd)
 tran 20u 1.5 0 100u uic
 meas tran en0_end find v(xdut.en0) at=1.5
-write startup.raw v(out) v(in)
+write startup.raw v(out) v(in) v(xdut.en0) v(vdd)
 .endc
 .end

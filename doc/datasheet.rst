@@ -151,12 +151,40 @@ swing that the port table allows: 100 mV at IN, 181 mV at a band-pass node
 (code 01 with 100 mV in) and 300 mV at OUT as the load OTAs' feedback input
 (code 10 with 75 mV in). The floating gates, wells and gates run free from
 the operating point for 20 s, and each floating gate is read against its
-input over the last second. At typical the walks are -1.53, -0.72 and
-+1.01 mV (schematic). Free-running 20 s records of one OTA at 100 and
-300 mV gave -1.55 and +1.01 mV at typical, -1.58 and +0.76 mV at slow and
-+0.11 and +0.80 mV at fast. The first cut's fixed-gate pair walked 186 mV
-within 1 s at 300 mV, where the input's p+ junction in the midpoint well
-conducts on every peak.
+input over the last second. On the extracted OTA (``signoff sim
+signoff/issel.toml prwalk --samples 0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Typical
+     - Slow
+     - Fast
+   * - IN, 100 mV
+     - -1.45 mV
+     - -1.84 mV
+     - -0.10 mV
+   * - band-pass node, 181 mV
+     - -0.19 mV
+     - -3.60 mV
+     - +1.64 mV
+   * - OUT, 300 mV
+     - +3.34 mV
+     - -1.26 mV
+     - +7.23 mV
+
+Row fg_rectify_mv takes the largest of the three, at most 10 mV. Between
+the windows ending 5 s before the end and at the end, the walk moves at
+most 1.07, 0.52 and 0.21 mV at typical, slow and fast (walk_last_5s_mv),
+so the records have settled to within that. The 30 samples at slow of row fg_rectify_mc are given in the
+README. The first cut's fixed-gate pair walked 186 mV within 1 s at 300 mV,
+where the input's p+ junction in the midpoint well conducts on every peak,
+and the whole filter under the thd tone walked biquad 1's input floating
+gate 23.8 mV in 30 s (see Records outside CI). The walk of the drawn cell
+depends on the well's fixed capacitance to the substrate, which the
+schematic lacks, so the schematic no longer shows it (see the failure
+notes).
 
 Input range
 -----------
@@ -304,10 +332,23 @@ Start-up
 
 .. image:: startup.png
 
-From a supply ramp with every node at 0 V and RST_N released after 20 ms,
-the 26.5 Hz tone is within 1 dB of its final gain 66 ms after the ramp at
-all three corners (startup bench). The figure is resolved to one period of
-the tone.
+The startup bench ramps the supply, VCM and IREF over 100 us from every
+node at 0 V with a 20 mV, 26.5 Hz tone at IN, holds RST_N low for 50 ms,
+then clocks code 01 into issel_ctrl. The tone is within 1 dB of its final
+gain of 6.01 dB 103.8 ms after the ramp at typical and slow and 66.0 ms at
+fast (extracted), where the filter already passes the tone at code 00
+during reset. The figure is resolved to one period of the tone. The bench
+fails a run whose EN0 has not loaded: with gear integration alone the
+logic of the fast corner lost its state on every third clock edge after a
+50 ms reset, and passed the row at code 00 (see the failure notes).
+
+RST_N has to stay low for at least 50 ms after VDD has risen. While it is
+low, VPR carries every pseudo-resistor gate and bootstrap capacitor through
+the reset switches and settles within 30 ms at typical and 40 ms at slow;
+released earlier, the gates start high and the filter's dc levels take
+seconds to recover. From that reset, OUT is within 2.6, 2.3 and 3.3 mV of
+VCM at code 11 0.25 to 0.3 s after the ramp at typical, slow and fast
+(reset bench, extracted).
 
 Changes from the plan
 ---------------------
@@ -360,6 +401,22 @@ Changes from the plan
    * - Input range per code at 1.35 V lower than the port table at codes 10
        and 11, and at every code at the fast corner
      - The headroom record (see Input range).
+   * - Well divider of issel_ota doubled: CMA 10.3 by 10.3 um and CMB 7.72
+       by 7.72 um instead of 7.28 and 6.56 um
+     - The drawn well carries about 35 fF to ground that does not follow
+       the MIM corner; at the schematic's size it walked the floating gate
+       56 mV at typical with 300 mV at OUT (see the failure notes).
+   * - issel_gmsw's CA 17.7 um, 6.5 % above a CB unit
+     - Code 00 read -0.33 dB at typical with the extracted OTA, and 2 of 90
+       mismatch samples fell below -1.5 dB; the larger CA raises the gain
+       stage's alpha and centres code 00 on 0 dB.
+   * - A switch per side ties each pseudo-resistor well to its input while
+       RST_N is low, in issel_ota and issel_gmsw, and RST_N stays low for at
+       least 50 ms after the supply has risen
+     - Without the switch the supply ramp left the wells off their inputs,
+       and OUT sat 69 mV from VCM 0.25 s after the ramp at fast; a 20 ms
+       reset released the pseudo-resistor gates before VPR had settled
+       (see the failure notes).
 
 Records outside CI
 ------------------

@@ -169,9 +169,13 @@ schematic or from the capacitance-only extraction of the drawn issel_ota
        every floating gate; OUT sits 112 mV below VCM 0.2 s after power-up
        at code 11 (make resetlong, fast, before the change).
      - blocking
-     - VPR is no longer pulled low for reset. The pseudo-resistor gates
-       are held on VPR and the floating gates on their inputs by switches
-       while RST_N is low, so nothing steps at release.
+     - VPR is no longer pulled low for reset. While RST_N is low, switches
+       hold the pseudo-resistor gates on VPR and the floating gates and
+       the pseudo-resistor wells on their inputs, and RST_N stays low for
+       50 ms after the supply ramp, by which VPR has settled at every
+       corner. With the extracted OTA, before the well switches, the fast
+       corner read 69.1 mV; with them and a 50 ms reset the reset bench
+       reads 2.6, 2.3 and 3.3 mV at typical, slow and fast (extracted).
      - Row out_reset_mv of the reset bench at every corner (at most 30 mV,
        0.25 to 0.3 s after the supply ramp); make resetlong for 30 s.
    * - S2

@@ -249,7 +249,13 @@ pivot tolerance of 1e-21 and with the KLU solver, whose gains agreed within
 other benches keep the sparse solver: ngspice has no noise analysis with
 KLU, and at typical the ota bench's floating-gate offset read 1.69 mV with
 KLU against 0.40 mV without it, so where a bench reads the floating gate's
-dc level, the solver's precision shows.
+dc level, the solver's precision shows. With the well reset switches, the
+operating point at code 11 of 4 of the 30 samples at slow and 1.35 V
+(samples 6, 15, 24 and 28) failed true gmin stepping and source stepping
+even with KLU and fell back to the transient op. Copies of the four decks
+with a nodeset of VCM on BP1, BP2, both LP nodes and OUT converged by true
+gmin stepping, while itl1 at 20000 left sample 28 on the fallback. The ac
+deck now carries that nodeset.
 
 THD at the fast corner below 1.8 V
 ----------------------------------
@@ -334,13 +340,45 @@ startup benches now release it at 50 ms, and the reset bench reads 2.6,
 extracted). The new switch's junction from the input to the well lowers
 pr_tohm at fast from 2.58 to 2.22 Tohm (ota bench, extracted).
 
+Floating-gate level against gmin at slow
+----------------------------------------
+The clean-clone run with the well reset switches read fg_gmin_shift_mv of
+1.11 mV at slow (0.50 at typical, 0.01 at fast), against 0.84 mV before
+them. Copies of the slow deck that printed the floating gate and the well
+against the input at each gmin, each op from a fresh start and from the
+others' solutions, read -0.13, -1.34 and -0.01 mV at gmin 1e-18, 1e-15
+and 1e-12 every time, so the solver's path does not set the figure. At
+slow the pseudo-resistor is 48.6 Tohm, so a conductance of 1e-15 S at any
+junction of the pair's well weighs 5 % of it. Three arrangements were
+simulated on the extracted netlist at slow: the well switch to the input,
+1.11 mV in the run and 1.22 mV in the copy; the switch from the well to the
+floating gate, 1.02 mV, which also adds a junction to the floating gate;
+no well switch, 0.84 mV, where OUT sat 69 mV off VCM after reset at fast.
+The switch to the input stays, and fg_gmin_shift_mv is listed in
+signoff/pending next to pr_tohm: a pseudo-resistor within its ceiling of
+30 Tohm at slow would weigh such conductances less.
+
 Walk runs stopped by the timestep
 ---------------------------------
 In the same run, 3 of the 30 prwalk samples at slow stopped 8.9 s or so
 into the record with too small a timestep at the internal drain node of
 the VPR2 follower in issel_bias, although the deck integrates with gear.
-The 27 others read 3.3 to 4.7 mV. fg_rectify_mc is listed in
-signoff/pending until every sample runs.
+The 27 others read 3.3 to 4.7 mV. The node is the one that the model's
+drain resistance puts a few ohms from VSS. A copy of sample 17 with the
+follower's nrd and nrs set to 0 ran the whole 20 s and read 4.7 mV. Both
+followers of issel_bias are now drawn without them; at 5.56 nA they drop
+under 0.1 uV.
+
+Start-up logic at the fast corner
+---------------------------------
+With RST_N held for 50 ms, the startup bench at fast read the settling
+time of code 00: EN0 ended at 0 V, and the row passed. A copy of the deck
+that printed the flops of issel_ctrl 20 us after each clock edge showed the
+synchroniser, the code register and EN0 falling back to 0 on every third
+edge with RST_N high. The same copy with a reltol of 1e-4 loaded code 01 on
+the second edge and held it. The deck now sets reltol to 1e-4 next to
+gear, which takes the typical run from 82 to 237 s of CPU, and its post
+fails a run whose EN0 has not loaded.
 
 Code 00 gain across mismatch
 ----------------------------

@@ -86,7 +86,9 @@ def signoff(tmp_path_factory):
     time = uneven_time(1.5, 1 / SIGNAL_HZ / 100, seed=23)
     inp = 0.2 * sine(SIGNAL_HZ, time)
     out = 10 * (1 - np.exp(-time / TAU)) * 0.2 * sine(SIGNAL_HZ, time, -0.6)
-    write(folder / "startup.raw", "time", time, {"v(out)": out, "v(in)": inp})
+    high = np.full(time.size, 1.5)
+    write(folder / "startup.raw", "time", time,
+          {"v(out)": out, "v(in)": inp, "v(xdut.en0)": high, "v(vdd)": high})
 
     time = uneven_time(0.35, 1 / 30 / 150, seed=24)
     for code, (fundamental, second) in HEADROOM.items():
@@ -161,6 +163,19 @@ def test_startup(signoff):
     expected = TAU * np.log(1 / (1 - 10 ** (-1 / 20)))
     assert found["settle_ms"] == pytest.approx(expected * 1e3, abs=1e3 / SIGNAL_HZ)
     assert found["final_gain_db"] == pytest.approx(20.0, abs=0.05)
+
+
+def test_startup_without_code(signoff, tmp_path):
+    # the same record with EN0 left low: the run never loaded code 01
+    shutil.copy(LOGS / "converged.log", tmp_path / "run.log")
+    time = uneven_time(1.5, 1 / SIGNAL_HZ / 100, seed=23)
+    inp = 0.2 * sine(SIGNAL_HZ, time)
+    out = 10 * (1 - np.exp(-time / TAU)) * 0.2 * sine(SIGNAL_HZ, time, -0.6)
+    write(tmp_path / "startup.raw", "time", time,
+          {"v(out)": out, "v(in)": inp, "v(xdut.en0)": np.zeros(time.size), "v(vdd)": np.full(time.size, 1.5)})
+    result = run("startup", tmp_path)
+    assert result.returncode != 0
+    assert "code 01 did not load" in result.stdout + result.stderr
 
 
 def test_noise(signoff):
