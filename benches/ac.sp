@@ -41,11 +41,6 @@ CL out 0 2p
 * alone sets it
 .option klu
 
-* the filter's signal nodes rest at VCM; four of 30 samples at slow and 1.35 V
-* with the well reset switches failed true gmin stepping at code 11 from the
-* zero start, and each converges from this guess
-.nodeset v(xdut.bp1)=0.45 v(xdut.bp2)=0.45 v(out)=0.45 v(xdut.xbq1.lp)=0.45 v(xdut.xbq2.lp)=0.45
-
 .control
 save v(out) v(in) v(xdut.bp1) v(xdut.bp2)
 foreach code 00 01 10 11

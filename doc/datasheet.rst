@@ -60,7 +60,7 @@ driven from its input through one 14 by 14 um MIM unit (CA) and tied to VCM
 through nine (CB), so the pair sees alpha = 0.092 of the input. Each side
 has six units of 1.75/20 um (35 um2, the matching budget's size); one feeds
 the output through an lvt cascode into a cascoded NMOS mirror and five dump
-to VSS through their own cascode. The in-band Gm is 3.28 nA/V, A = 466 and
+to VSS through their own cascode. The in-band Gm is 3.28 nA/V, A = 465 and
 alpha = 0.094 at typical (ota bench, extracted); the schematic gives
 3.23 nA/V, 460 and 0.092. The wider units sit deeper in weak
 inversion than the 0.5/20 units of the first cut, which raised Gm by 5 %
@@ -92,17 +92,17 @@ pair's well and gate follow the mean of its two ends:
 
 VPR comes from a replica of the pseudo-resistor with 3600 times its W/L
 (360/4), which carries 4.6 pA in a loop closed by a follower from its
-drain. The small-signal resistance is 21.7 Tohm at typical, 48.4 Tohm at
-slow and 2.58 Tohm at fast (row pr_tohm of the ota bench, extracted; the
-schematic reads 21.8, 48 and 2.58 Tohm), outside the project's window of
-3 to 30 Tohm at both extremes. At 70 C the p+ junctions at the floating
-gate, two with the reset switch, act as 3.39 Tohm on their own, so the fast
-corner cannot reach 3 Tohm while the switch is there. A narrower replica
-(212/4) brings slow to 27.9 Tohm on the schematic but 35.7 Tohm on the
-extraction, and it slows overload recovery (see the failure notes). The
-floating gate's zero sits at 0.013 Hz at typical, 0.0052 Hz at slow and
-0.12 Hz at fast (fg_zero_hz, extracted), far below the band at every
-corner.
+drain. The small-signal resistance is 21.3 Tohm at typical, 48.6 Tohm at
+slow and 2.22 Tohm at fast (row pr_tohm of the ota bench, extracted, with
+the well reset switches), outside the project's window of 3 to 30 Tohm at
+both extremes. At 70 C the p+ junctions at the floating gate, two with the
+reset switch, act as 3.39 Tohm on their own, and the well switch adds a
+junction across the pair's first half, so the fast corner cannot reach
+3 Tohm while the switches are there. A narrower replica (212/4) brings slow
+to 27.9 Tohm on the schematic but 35.7 Tohm on the extraction, and it slows
+overload recovery (see the failure notes). The floating gate's zero sits
+at 0.013 Hz at typical, 0.0053 Hz at slow and 0.15 Hz at fast (fg_zero_hz,
+extracted), far below the band at every corner.
 
 While RST_N is low, lvt switches (0.42/0.5) tie each floating gate and each
 pseudo-resistor well to its input and hold each pseudo-resistor gate and its
@@ -313,19 +313,23 @@ Noise
 
 .. image:: noise.png
 
-The input-referred noise integrated from 10 to 70 Hz is 225 uV at typical,
-of which 147 uV comes from the first biquad, 134 uV from the second and
-104 uV from the gain stage; 195 uV is white, 111 uV flicker and under
-1 uV from the pseudo-resistors (noise bench, typical). ngspice has no
-periodic noise analysis, so the clocked logic is left out of this estimate.
+The input-referred noise integrated from 10 to 70 Hz is 196 uV at typical,
+195 uV at slow and 200 uV at fast (noise bench, extracted). At typical
+130 uV comes from the first biquad, 120 uV from the second, 84 uV from the
+gain stage and 1.9 uV from the bias; 178 uV is white, 83 uV flicker and
+under 0.1 uV from the pseudo-resistors. ngspice has no periodic noise
+analysis, so the clocked logic is left out of this estimate. The plot is
+from the schematic's noise run of ``make tt``.
 
 Stability
 ---------
 
 The stab bench opens five loops by double injection: the gm2 loop and the
 two-integrator loop of each biquad, and the two load OTAs of the gain stage
-at code 00. The worst phase margin is 86.8 deg at typical, in the second
-biquad's two-integrator loop.
+at code 00. At typical the gm2 loops cross at 113 and 112 Hz with 89.5 and
+89.3 deg, the two-integrator loops at 6.4 Hz with 86.5 deg each and the
+load loop at 849 Hz with 87.5 deg. The worst phase margin is 86.5 deg at
+typical and slow and 85.6 deg at fast (stab bench, extracted).
 
 Start-up
 --------

@@ -25,7 +25,7 @@ schematic or from the capacitance-only extraction of the drawn issel_ota
        2.4 dB.
      - blocking
      - Cascoded output units and NMOS mirror. With the pair's wells at VDD,
-       A is 466, 568 and 315 at typical, slow and fast (ota bench,
+       A is 465, 567 and 315 at typical, slow and fast (ota bench,
        extracted), and 201 at ff, 70 C and 1.35 V (make crossings,
        extracted), where the gain rows still hold.
      - Row gain_a of the ota bench at every corner; the ac bench at every
@@ -34,18 +34,18 @@ schematic or from the capacitance-only extraction of the drawn issel_ota
      - OTA input capacitance left out of C1 moves fc 9 % low at typical.
      - serious
      - C1 and C2 are drawn as the node totals less the measured input load
-       (cin 0.36 pF) and wiring. fc is 27.7 Hz at typical against the
-       26.8 Hz hand value, because Gm came out at 3.07 nA/V instead of
-       2.9 nA/V.
+       (cin 0.54 pF of the extracted OTA) and wiring, scaled by the same
+       7 % for the measured Gm of 3.28 nA/V, which keeps Q. fc is 26.40 Hz
+       at typical, 22.32 Hz at slow and 31.93 Hz at fast (ac bench,
+       extracted).
      - cin_pf of the ota bench; fc of the ac bench.
    * - R3
      - Mismatch of 2.5 % per OTA fails the gain rows in most 90-sample sets.
      - blocking
-     - Pair units, mirror and tail built from matched unit devices. The
-       units are 10 um2 instead of the 35 um2 of the plan; the narrow unit
-       was chosen for the fast corner while the wells were at the source,
-       and the wider unit has not been tried since. gain_00 and step_11
-       miss in 2 and 5 of 90 samples.
+     - Pair units of 35 um2 (1.75/20), the plan's matching budget, with
+       the mirror and tail built from matched unit devices. issel_gmsw's
+       CA is trimmed so that code 00 sits near 0 dB at typical. The
+       90-sample figures are in the README.
      - Row ota_gm_mc, 30 samples of gm_nav at typical; the mismatch rows of
        the ac bench at 1.35 V.
    * - R4
@@ -59,16 +59,19 @@ schematic or from the capacitance-only extraction of the drawn issel_ota
      - serious
      - The noise bench read 573 uV at typical on the first cut, so the
        distributed-gain fallback was taken and the NMOS mirrors grew to
-       16/20. Noise is now 225 uV at typical; the split is printed by block
-       and kind.
+       16/20. Noise is now 196, 195 and 200 uV at typical, slow and fast
+       (noise bench, extracted); the split is printed by block and kind.
      - noise bench at every corner.
    * - R6
      - A zero-bias pseudo-resistor leaves the floating gate to junction
        leakage, and a gmin of 1e-12 or 1e-15 hides it.
      - serious
      - Gate-biased lvt pseudo-resistors from a replica loop in issel_bias.
-       The floating gate sits within 0.43 mV of its input, moves 0.64 mV at
-       most between gmin settings, and its zero is at 0.027 Hz at typical.
+       The floating gate sits within 0.42 mV of its input at every corner
+       and its zero is at 0.013 Hz at typical (extracted). Between gmin
+       settings it moves 0.50 mV at typical but 1.11 mV at slow, over the
+       1 mV of the row, because the slow corner's 48.6 Tohm weighs every
+       junction's gmin; the row is listed in signoff/pending.
      - fgdc bench (row fg_gmin_shift_mv); fg_offset_mv and fg_zero_hz of
        the ota bench.
    * - R7
@@ -119,8 +122,9 @@ schematic or from the capacitance-only extraction of the drawn issel_ota
        (1 + alpha)/2 of the input swing, and its gate rides on the well
        through a 300 fF bootstrap capacitor, with its dc from VPR through a
        pair whose gates sit on VPR2 = VPR + (VPR - VCM) from a second replica
-       in issel_bias. A reset switch holds each floating gate on its input
-       while RST_N is low.
+       in issel_bias. Reset switches hold each floating gate and each
+       well on its input while RST_N is low. The walk is 3.3, 3.6 and
+       7.2 mV at typical, slow and fast (prwalk, extracted).
      - Row fg_rectify_mv of the prwalk bench (20 s free-running transient of
        each kind of input) at every corner, and fg_rectify_mc on 30 samples
        at slow; make longthd for the whole filter before and after.
@@ -142,7 +146,9 @@ schematic or from the capacitance-only extraction of the drawn issel_ota
      - With a passive midpoint, device mismatch sets the walk.
      - serious
      - With gate and well on the midpoint the current is odd in the voltage
-       for any mismatch.
+       for any mismatch. The 30 samples at slow walk 2.73 to 4.62 mV
+       (prwalk, extracted), after the bias followers lost the drain
+       resistance whose node stopped three samples' records.
      - Row fg_rectify_mc, 30 samples at slow.
    * - R15
      - step_11 cannot pass mismatch with 0.13 dB of margin; the gain stage
@@ -150,7 +156,8 @@ schematic or from the capacitance-only extraction of the drawn issel_ota
      - blocking
      - The units' drain voltages changed with the code. Each group of
        issel_gmsw now has its own cascode and nfet steering: step_11 reads
-       18.00, 18.01 and 17.99 dB at typical, slow and fast (ac bench).
+       18.01, 18.02 and 18.00 dB at typical, slow and fast (ac bench,
+       extracted).
      - make gmsw-dc at each corner; rows step_11 and step_11_mc.
    * - R16
      - A follower per pair spreads R out of its window across mismatch.
@@ -163,7 +170,8 @@ schematic or from the capacitance-only extraction of the drawn issel_ota
      - minor
      - C1, C2 and their wiring are the subcircuit issel_biquad_caps, which
        the biquad and the stab bench both instantiate.
-     - stab bench (pm_deg 86.8 deg at typical before and after the move).
+     - stab bench (pm_deg 86.8 deg at typical on the schematic before and
+       after the move; 86.5 deg with the extracted OTA).
    * - R18
      - After reset VPR overshoots to 1.17 V at fast and the step reaches
        every floating gate; OUT sits 112 mV below VCM 0.2 s after power-up

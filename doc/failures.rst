@@ -249,13 +249,31 @@ pivot tolerance of 1e-21 and with the KLU solver, whose gains agreed within
 other benches keep the sparse solver: ngspice has no noise analysis with
 KLU, and at typical the ota bench's floating-gate offset read 1.69 mV with
 KLU against 0.40 mV without it, so where a bench reads the floating gate's
-dc level, the solver's precision shows. With the well reset switches, the
-operating point at code 11 of 4 of the 30 samples at slow and 1.35 V
-(samples 6, 15, 24 and 28) failed true gmin stepping and source stepping
-even with KLU and fell back to the transient op. Copies of the four decks
-with a nodeset of VCM on BP1, BP2, both LP nodes and OUT converged by true
-gmin stepping, while itl1 at 20000 left sample 28 on the fallback. The ac
-deck now carries that nodeset.
+dc level, the solver's precision shows.
+
+Operating points of mismatch samples with the well switches
+-----------------------------------------------------------
+With the well reset switches, 4 of the 30 ac samples at slow and 1.35 V
+(6, 15, 24 and 28) failed dynamic and true gmin stepping and source
+stepping at one code, each first reporting a singular matrix at a node
+between an NMOS mirror and its cascode, and fell back to the transient op,
+which voids the run. Copies of the failing decks run with the kit's
+spiceinit (ngspice's hsa mode, one thread), as signoff runs them:
+
+- a nodeset of VCM on BP1, BP2, both LP nodes and OUT: in the next
+  clean-clone run samples 12, 15, 24 and 28 failed instead;
+- the sparse solver with a pivot tolerance of 1e-21: 24 and 28 still fail;
+- itl1 at 50000: 24 still fails; a first op at gmin 1e-12 before the one at
+  1e-18, EN changed by alter without a reset, nodesets of 0.15 V on every
+  mirror node or of VCM on every floating gate and well, and noopiter: each
+  still fails.
+
+Copies run without the kit's spiceinit converged where these did not, so
+the earlier tests of this kind, which ran that way, said nothing. A run
+that starts each op from scratch reaches the fallback by chance, in 4 of
+90 samples of eight operating points each; the deck is back to KLU alone, and the five mismatch rows of
+the ac bench are listed in signoff/pending with the figures of the 86
+samples that converge.
 
 THD at the fast corner below 1.8 V
 ----------------------------------
@@ -344,17 +362,18 @@ Floating-gate level against gmin at slow
 ----------------------------------------
 The clean-clone run with the well reset switches read fg_gmin_shift_mv of
 1.11 mV at slow (0.50 at typical, 0.01 at fast), against 0.84 mV before
-them. Copies of the slow deck that printed the floating gate and the well
-against the input at each gmin, each op from a fresh start and from the
-others' solutions, read -0.13, -1.34 and -0.01 mV at gmin 1e-18, 1e-15
-and 1e-12 every time, so the solver's path does not set the figure. At
-slow the pseudo-resistor is 48.6 Tohm, so a conductance of 1e-15 S at any
-junction of the pair's well weighs 5 % of it. Three arrangements were
-simulated on the extracted netlist at slow: the well switch to the input,
-1.11 mV in the run and 1.22 mV in the copy; the switch from the well to the
-floating gate, 1.02 mV, which also adds a junction to the floating gate;
-no well switch, 0.84 mV, where OUT sat 69 mV off VCM after reset at fast.
-The switch to the input stays, and fg_gmin_shift_mv is listed in
+them. Copies of the slow deck, run with the kit's spiceinit, that printed
+the floating gate against the input at each gmin, each op from a fresh
+start and from the others' solutions, read -0.14, -1.25 and -0.01 mV at
+gmin 1e-18, 1e-15 and 1e-12 every time, so the solver's path does not set
+the figure. At slow the pseudo-resistor is 48.6 Tohm, so a conductance of
+1e-15 S at a junction of the pair's well weighs 5 % of it. Three
+arrangements on the extracted netlist at slow: the well switch to the
+input, 1.11 mV; the switch from the well to the floating gate, 0.97 mV,
+which meets the row by 0.03 mV but adds a third junction to the floating
+gate, where the fast corner's pr_tohm is already under its floor; no well
+switch, 0.78 mV in the copy, where OUT sat 69 mV off VCM after reset at
+fast. The switch to the input stays, and fg_gmin_shift_mv is listed in
 signoff/pending next to pr_tohm: a pseudo-resistor within its ceiling of
 30 Tohm at slow would weigh such conductances less.
 
