@@ -267,7 +267,7 @@ that keeps THD at -38 dB or lower at both corners at 1.35 V is therefore:
      - Slow and fast, 1.35 V
    * - 00
      - 100 mV
-     - not swept; the thd bench reads -55.6 dB at 75 mV (extracted)
+     - not swept; the thd bench reads -54.5 dB at 75 mV (extracted)
      - not swept; the thd bench reads -30.2 dB at 75 mV at fast
        (schematic)
    * - 01
@@ -296,8 +296,12 @@ its own group, 8/4 per unit, and nfet switches at the cascode drains steer
 each group to the output or to VSS, so every unit sits at the same drain
 voltage at every code. With the dump and output paths on separate cascodes,
 the first cut's units saw code-dependent drain voltages and code 11 reached
-7.82 of 8 units. Its CA and CB are scaled by 9/6 with its gate load, so its
-alpha is close to the load OTA's. It drives two issel_ota loads in unity
+7.82 of 8 units. Its CA and CB are scaled by 9/6 with its gate load, and CA
+(17.7 um) is 6.5 % larger than a CB unit (17.15 um), which raises its alpha
+so that code 00 reads +0.17 dB at typical with the extracted load OTAs
+instead of -0.33 dB. Its pseudo-resistors, wells and reset switches are
+those of issel_ota, with the well divider of the schematic (7.28 and
+6.56 um), since issel_gmsw is not drawn. It drives two issel_ota loads in unity
 feedback, so the gain is n/2 with n = 1, 2, 4 or 8.
 
 Logic
@@ -319,7 +323,7 @@ The input-referred noise integrated from 10 to 70 Hz is 196 uV at typical,
 gain stage and 1.9 uV from the bias; 178 uV is white, 83 uV flicker and
 under 0.1 uV from the pseudo-resistors. ngspice has no periodic noise
 analysis, so the clocked logic is left out of this estimate. The plot is
-from the schematic's noise run of ``make tt``.
+from the noise run of ``make tt`` (extracted).
 
 Stability
 ---------
@@ -430,11 +434,14 @@ Records outside CI
 
    * - Record
      - Command
-     - Result (typical corner)
+     - Result (typical corner unless stated)
    * - Overload recovery: 100 mV at code 11 for 1 s, then 5 mV
      - make overload
-     - Present design (schematic, with C1 and C2 scaled): the gain is within
-       1 dB of the reference run's 17.92 dB 66.0 ms after the step. First
+     - Driven-well pseudo-resistors (schematic, with C1 and C2 scaled,
+       before the well divider was doubled and the well switches were
+       added): the gain is within 1 dB of the reference run's 17.92 dB
+       66.0 ms after the step. Not rerun on the extracted OTA: its two
+       2.5 s records at 20 us steps would take about 50 minutes of CPU. First
        cut (fixed-gate pseudo-resistors): not recovered, -5.05 dB against
        18.00 dB at the end of the 1.5 s after the step. With a 212/4
        replica: not recovered, 16.69 dB against 17.93 dB at the end.
@@ -446,39 +453,57 @@ Records outside CI
        0.10, -0.03 and -0.17 dB; OUT mean 0.447, 0.412, 0.411 and 0.412 V;
        biquad 1's input floating gate -0.02, 9.4, 17.5 and 23.8 mV against
        IN; LP1 mean 0.454, 0.498, 0.501 and 0.506 V. The 0.3 s window
-       still holds the start from the operating point. Present design
-       (schematic): THD -56.5, -56.5, -56.4 and -56.3 dB; HD2 -58.4, -59.1,
+       still holds the start from the operating point. Driven-well
+       pseudo-resistors (schematic, before the well divider was doubled and
+       the well switches were added): THD -56.5, -56.5, -56.4 and -56.3 dB; HD2 -58.4, -59.1,
        -58.8 and -58.5 dB; gain -0.10, -0.09, -0.09 and -0.09 dB; OUT mean
        0.451, 0.453, 0.451 and 0.450 V; floating gate -0.4, -1.2, -1.1 and
        -1.0 mV; LP1 mean 0.449, 0.441, 0.447 and 0.451 V.
-   * - OUT against VCM from a supply ramp, RST_N low for 20 ms, code 11,
-       30 s
+       A rerun on the extracted OTA stopped at the record's 60-minute
+       time-out: with the drawn OTA the filter costs about 120 s of CPU per
+       simulated second at 100 us steps (the reset bench's 0.3 s took
+       36.9 s), against about 26 s on the schematic. The prwalk bench
+       shows the settled walk of the drawn cell.
+   * - OUT against VCM from a supply ramp, code 11, 30 s, with RST_N low
+       for 20 ms (earlier designs) or 50 ms (present design)
      - make resetlong
      - First cut at typical: -6.7 mV at 0.2 s, -5.7 mV at 1 s, -1.9 mV at
        5 s; at fast -112 mV at 0.2 s, -64 mV at 1 s, +0.4 mV at 5 s, with
        VPR overshooting to 1.17 V after release against 0.79 V settled.
-       Present design (schematic): at typical -8.1 mV at 0.2 s, -4.4 mV at
-       1 s, +0.2 mV at 5 s; at fast +3.1 mV at 0.2 s, +2.0 mV at 1 s,
-       -0.2 mV at 5 s. VPR still overshoots from the supply ramp (1.01 V at
-       fast) but settles within the 20 ms of reset, and nothing follows it
-       after release.
+       Driven-well pseudo-resistors without well switches (schematic): at
+       typical -8.1 mV at 0.2 s, -4.4 mV at 1 s, +0.2 mV at 5 s; at fast
+       +3.1 mV at 0.2 s, +2.0 mV at 1 s, -0.2 mV at 5 s. Present design with
+       the well switches and a 50 ms reset (extracted): at typical +2.9,
+       +3.3, +4.0, +3.1, +0.9 and -0.1 mV at 0.2, 1, 5, 10, 20 and 30 s;
+       at fast +3.7, +4.0, +0.1, +0.2, +0.1 and +0.1 mV. VPR peaks at
+       0.63 V at typical and 0.87 V at fast during reset and settles to
+       0.577 and 0.794 V before RST_N rises.
    * - Crossings: slow and cold, fast and hot at 1.35 V, and the MIM and
        resistor corners against the opposite transistor corner
      - make crossings
-     - Extracted OTA (CMB still 6.56 um), runs/crossings.toml. ss, 0 C,
-       1.35 V: A 563, tail 305 mV, fc 24.9 Hz, step_11 18.02 dB, THD
-       -56.1 dB. ff, 70 C, 1.35 V: A 201, fc 27.7 Hz, step_11 17.98 dB, THD
-       -32.3 dB (listed as thd_fast_low_supply). ff, 70 C, 1.8 V with high
-       MIM and resistors: A 321, fc 25.9 Hz, step_11 18.00 dB, THD -46.1 dB.
-       ss, 0 C, 1.35 V with low MIM and resistors: A 557, fc 27.8 Hz,
-       step_11 18.02 dB, THD -56.9 dB. pr_tohm reads 48.4 Tohm at both slow
-       crossings and 2.58 and 2.62 Tohm at the fast ones. A at ff, 70 C and
+     - Present design, extracted OTA, runs/crossings.toml. ss, 0 C,
+       1.35 V: A 562, tail 305 mV, fc 24.79 Hz, step_11 18.02 dB, THD
+       -54.7 dB. ff, 70 C, 1.35 V: A 201, fc 27.54 Hz, step_11 17.98 dB,
+       THD -30.9 dB (listed as thd_fast_low_supply). ff, 70 C, 1.8 V with
+       high MIM and resistors: A 321, fc 25.69 Hz, step_11 18.00 dB, THD
+       -45.4 dB. ss, 0 C, 1.35 V with low MIM and resistors: A 557, fc
+       27.70 Hz, step_11 18.02 dB, THD -55.1 dB. gain_00 is +0.05 to
+       +0.21 dB across the four. pr_tohm reads 48.6 Tohm at both slow
+       crossings and 2.25 and 2.23 Tohm at the fast ones. A at ff, 70 C and
        1.35 V is under the 300 of the project's row gain_a, which is judged
        at the three sign-off corners, where fast is at 1.8 V; the gain rows
        still hold at this crossing.
    * - OUT's swing at the largest input per code at 1.35 V
      - make headroom
-     - See Input range.
+     - See Input range (schematic, before the well divider was doubled).
+   * - 200 mismatch samples of the ac bench at slow and 1.35 V
+     - make mismatch200
+     - Extracted OTA, 178 of 200 samples converge; the other 22 end on the
+       transient-op fallback. fc 21.29 to 23.34 Hz (mean 22.28, standard
+       deviation 0.38); gain_00 -1.25 to +1.40 dB (0.19, 0.44); step_01
+       5.72 to 6.32 dB (6.04, 0.13); step_10 11.68 to 12.47 dB (12.07,
+       0.15); step_11 17.63 to 18.73 dB (18.11, 0.18), with 6 samples over
+       18.5 dB. Only step_11 leaves its window.
    * - Transient with the clock running for the whole record
      - make tran-timing
      - 3743 s of CPU against 46.9 s with the clock held; the gain at
@@ -488,7 +513,15 @@ Open items
 ----------
 
 The rows that are not met and the parts not built yet are listed in
-``signoff/pending``. pr_tohm now misses at both extreme corners, as the
-transconductor section explains.
+``signoff/pending``, each with its best figure and reason. Of the built
+rows: pr_tohm misses at both extreme corners and across the slow samples,
+as the transconductor section explains; fg_gmin_shift_mv misses at slow
+by 0.11 mV, which the well reset switch brought and the slow corner's
+pseudo-resistor makes visible; the five mismatch rows of the ac bench
+lose 4 of 90 runs to ngspice's transient-op fallback, and one sample's
+code 11 step reads 0.038 dB over; THD at the fast corner below 1.8 V is
+under the specification's -38 dB. The Verilog-A model, the logic's
+benches and flow, two planted faults and the fully differential version
+are not built yet, and the 200-sample mismatch record has not been run.
 
 The plots are written by ``doc/plots.py`` from the runs of ``make tt``.

@@ -164,7 +164,7 @@ schematic or from the capacitance-only extraction of the drawn issel_ota
      - minor
      - No follower is used; R is read on every sample.
      - Row pr_tohm_mc, 30 samples at slow. Open: the nominal slow corner
-       reads 48.4 Tohm (extracted), and the samples 35.7 to 79.2 Tohm.
+       reads 48.6 Tohm (extracted), and the samples 35.7 to 79.2 Tohm.
    * - R17
      - The stab bench keeps its own copy of the biquad's capacitors.
      - minor
@@ -191,8 +191,8 @@ schematic or from the capacitance-only extraction of the drawn issel_ota
        2 Tohm, and no row holds R.
      - serious
      - Every bench runs at gmin 1e-18 through the sign-off configuration.
-       R is 21.7 Tohm at typical, 48.4 Tohm at slow and 2.58 Tohm at fast
+       R is 21.3 Tohm at typical, 48.6 Tohm at slow and 2.22 Tohm at fast
        (ota bench, extracted), outside 3 to 30 Tohm at both extremes: the
-       reset switch's junction at the floating gate sets a floor near
-       3.4 Tohm at 70 C, and the row stays open.
+       reset switches' junctions at the floating gate and across the pair
+       set a floor under 3 Tohm at 70 C, and the row stays open.
      - Row pr_tohm of the ota bench at every corner.

@@ -273,7 +273,14 @@ the earlier tests of this kind, which ran that way, said nothing. A run
 that starts each op from scratch reaches the fallback by chance, in 4 of
 90 samples of eight operating points each; the deck is back to KLU alone, and the five mismatch rows of
 the ac bench are listed in signoff/pending with the figures of the 86
-samples that converge.
+samples that converge. The figures of a sample that converges move with
+the path too: slow sample 22 read 18.504 dB at code 11 with the nodeset and
+18.538 dB without it, since the floating gates' dc levels sit on tera-ohm
+paths that the Newton tolerances do not pin to better than a fraction of a
+millivolt. That sample's every step is the highest of the 86, and its code
+11 step is over the 18.5 dB limit either way; step_11_mc is listed with
+the others. Over the 86 samples the code 11 step has a mean of 18.03 dB
+and a standard deviation of 0.13 dB (clean-clone run).
 
 THD at the fast corner below 1.8 V
 ----------------------------------
@@ -350,8 +357,9 @@ stays near 0.74 V until about 25 ms and settles at 0.41 V near 40 ms, so a
 off, which the small slow-corner figure hid. The RST_N edge also lifts each
 well by about 27 mV through the switches' gate capacitance, which then
 relaxes through the pseudo-resistors. Copies of the deck with RST_N
-released at 30 and 40 ms read 8.0 mV at typical (30 ms) and 2.6, 12.0 and
-3.2 mV at typical, slow and fast (40 ms). RST_N must therefore stay low for
+released at 30 and 40 ms, run with the kit's spiceinit, read 7.9 mV at
+typical (30 ms) and 2.6, 11.7 and 3.3 mV at typical, slow and fast
+(40 ms). RST_N must therefore stay low for
 50 ms after the supply has risen, which the datasheet states; the reset and
 startup benches now release it at 50 ms, and the reset bench reads 2.6,
 2.3 and 3.3 mV (``signoff sim signoff/issel.toml reset --samples 0``,

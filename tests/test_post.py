@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from measure.raw import write
+from signals import sine, uneven_time
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "raw"
@@ -49,17 +50,6 @@ def band_pass(frequency, step_db, centre_hz):
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     w0 = 2 * np.pi * centre_hz
     return 10 ** ((FLAT_DB + step_db) / 20) * ((s * w0 / Q) / (s ** 2 + s * w0 / Q + w0 ** 2)) ** 2
-
-
-def uneven_time(stop, step, seed):
-    rng = np.random.default_rng(seed)
-    steps = step * rng.uniform(0.05, 2.0, int(2 * stop / step) + 10)
-    time = np.concatenate([[0.0], np.cumsum(steps)])
-    return np.append(time[time < stop], stop)
-
-
-def sine(frequency, time, phase=0.0):
-    return np.sin(2 * np.pi * frequency * time + phase)
 
 
 @pytest.fixture(scope="module")

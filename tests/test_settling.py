@@ -3,17 +3,11 @@ import pytest
 
 from measure.raw import MeasureError
 from measure.settling import period_gains, settle_time
+from signals import uneven_time
 
 F0 = 26.5
 TAU = 0.1
 GAIN = 10.0
-
-
-def uneven_time(stop, step, seed):
-    rng = np.random.default_rng(seed)
-    steps = step * rng.uniform(0.05, 2.0, int(2 * stop / step) + 10)
-    time = np.concatenate([[0.0], np.cumsum(steps)])
-    return np.append(time[time < stop], stop)
 
 
 def record(envelope, stop=1.5):

@@ -5,20 +5,13 @@ import pytest
 
 from measure.raw import MeasureError, read
 from measure.tones import amplitudes, fit, harmonic_amplitudes, last_periods, thd_db
+from signals import uneven_time
 
 CASES = Path(__file__).parent / "cases" / "raw"
 F0 = 30.0
 FUNDAMENTAL = 0.5
 SECOND_DB = -40.0
 THIRD_DB = -46.0
-
-
-def uneven_time(stop, step, seed):
-    # steps spread over a factor of 40, as ngspice does around breakpoints
-    rng = np.random.default_rng(seed)
-    steps = step * rng.uniform(0.05, 2.0, int(2 * stop / step) + 10)
-    time = np.concatenate([[0.0], np.cumsum(steps)])
-    return np.append(time[time < stop], stop)
 
 
 def distorted(time):

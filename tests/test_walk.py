@@ -4,17 +4,7 @@ import pytest
 from measure import longthd, prwalk, reset
 from measure.raw import MeasureError, write
 from measure.windows import label, tone_window, window_mean
-
-
-def uneven_time(stop, step, seed):
-    rng = np.random.default_rng(seed)
-    steps = step * rng.uniform(0.05, 2.0, int(2 * stop / step) + 10)
-    time = np.concatenate([[0.0], np.cumsum(steps)])
-    return np.append(time[time < stop], stop)
-
-
-def sine(frequency, time, phase=0.0):
-    return np.sin(2 * np.pi * frequency * time + phase)
+from signals import sine, uneven_time
 
 
 def test_window_mean_drops_whole_periods():

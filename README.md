@@ -25,43 +25,59 @@ in `doc/failures.rst`.
 
 ## Results
 
-Every figure below is from the schematic (xschem leaf cells with junction
-areas and estimated wire loads, SPICE above them), simulated at the typical
-corner (tt, 1.5 V, 27 C) one bench at a time with
-`signoff sim signoff/issel.toml BENCH --corner tt --samples 0`. The design
-has driven-well pseudo-resistors with bootstrapped gates and a gain stage
-with one cascode per unit group; a whole `signoff run` over the corners and
-mismatch has not completed on it yet (see `signoff/pending`).
+The figures below come from the clean-clone `.ci/run` (`signoff run
+signoff/issel.toml`), which simulates issel_ota as the capacitance-only
+extraction of its drawn layout and issel_bias, issel_gmsw and the logic
+from their schematics. Typical is tt, 1.5 V, 27 C; slow is ss, 1.35 V, 0 C
+with high resistors and MIM; fast is ff, 1.8 V, 70 C with low resistors and
+MIM. The margin is the worst figure's distance from the nearer limit, as a
+share of the window for two-sided rows. Rows marked open stand in
+`signoff/pending` with their reasons.
 
-| Row | Limit | typical | Bench |
-|---|---|---|---|
-| fc | 20 to 35 Hz | 28.58 | ac |
-| gain_00 | -1.5 to 1.5 dB | -0.05 | ac |
-| step_01 | 5.5 to 6.5 dB | 6.01 | ac |
-| step_10 | 11.5 to 12.5 dB | 12.02 | ac |
-| step_11 | 17.5 to 18.5 dB | 18.01 | ac |
-| thd, 75 mV at 30 Hz | at most -38 dB | -55.2 | thd |
-| ota_gm | 2.2 to 3.8 nA/V | 3.23 | ota |
-| noise, 10 to 70 Hz | at most 300 uV | 199 | noise |
-| power | at most 3.5 uW | 0.83 | power |
-| function (26.5 Hz gain at code 01) | 4 to 8 dB | 5.89 | tran |
-| stability | at least 60 deg | 86.6 | stab |
-| startup | at most 1000 ms | 66 | startup |
-| gain_a | at least 300 | 460 | ota |
-| tail_vsd_mv at 1.35 V | at least 150 mV | 416 | ota |
-| fg_offset_mv | at most 20 mV | 0.37 | ota |
-| fg_gmin_shift_mv | at most 1 mV | 0.23 | fgdc |
-| pr_tohm | 3 to 30 Tohm | 21.8 | ota |
-| fg_rectify_mv | at most 10 mV | 1.53 | prwalk |
-| out_reset_mv | at most 30 mV | 8.4 | reset |
+| Row | Limit | Typical | Slow | Fast | Margin at the worst | Bench |
+|---|---|---|---|---|---|---|
+| fc | 20 to 35 Hz | 26.40 | 22.32 | 31.93 | 15 % (slow) | ac |
+| gain_00 | -1.5 to 1.5 dB | 0.17 | 0.19 | 0.14 | 44 % (slow) | ac |
+| step_01 | 5.5 to 6.5 dB | 6.01 | 6.01 | 6.02 | 48 % (fast) | ac |
+| step_10 | 11.5 to 12.5 dB | 12.02 | 12.02 | 12.03 | 47 % (fast) | ac |
+| step_11 | 17.5 to 18.5 dB | 18.01 | 18.02 | 18.00 | 48 % (slow) | ac |
+| thd, 75 mV at 30 Hz | at most -38 dB | -54.7 | -54.5 | -44.5 | 6.5 dB (fast) | thd |
+| ota_gm | 2.2 to 3.8 nA/V | 3.28 | 3.10 | 3.54 | 16 % (fast) | ota |
+| noise, 10 to 70 Hz | at most 300 uV | 196 | 195 | 200 | 100 uV (fast) | noise |
+| power | at most 3.5 uW | 0.83 | | | 2.67 uW | power |
+| function (26.5 Hz at code 01) | 4 to 8 dB | 6.16 | 6.13 | 6.05 | 46 % (typical) | tran |
+| stability | at least 60 deg | 86.5 | 86.5 | 85.6 | 25.6 deg (fast) | stab |
+| startup | at most 1000 ms | 103.8 | 103.8 | 66.0 | 896 ms | startup |
+| gain_a | at least 300 | 465 | 567 | 315 | 15, 5 % (fast) | ota |
+| tail_vsd_mv at 1.35 V | at least 150 mV | 416 | 305 | 550 | 155 mV (slow) | ota |
+| fg_offset_mv | at most 20 mV | 0.42 | 0.36 | 0.01 | 19.6 mV | ota |
+| fg_gmin_shift_mv | at most 1 mV | 0.50 | 1.11 | 0.01 | open: 0.11 mV over (slow) | fgdc |
+| pr_tohm | 3 to 30 Tohm | 21.3 | 48.6 | 2.22 | open: out at slow and fast | ota |
+| fg_rectify_mv | at most 10 mV | 3.33 | 3.63 | 7.23 | 2.8 mV (fast) | prwalk |
+| out_reset_mv | at most 30 mV | 2.63 | 2.26 | 3.26 | 26.7 mV (fast) | reset |
 
-Other corners measured so far: pr_tohm 48 Tohm at slow and 2.58 Tohm at fast
-(both outside the window), ota_gm 3.06 and 3.48 nA/V, gain_a 563 and 311.
-In the interrupted whole run, the ac bench gave fc 23.9 Hz at slow and
-34.2 Hz at fast (0.8 Hz from the limit) and step_11 18.02 and 18.01 dB.
-The drawn OTA passes its own configuration, `signoff/issel_ota.toml`
-(zero DRC errors, LVS match, ota_gm 3.10, 3.28 and 3.54 nA/V at slow,
-typical and fast from the extracted layout).
+Mismatch, fixed seeds:
+
+| Row | Limit | Samples | Spread | Margin at the worst | Bench |
+|---|---|---|---|---|---|
+| fc_mc | 20 to 35 Hz | 30 at each corner, 1.35 V | 21.29 to 31.37 of 86 | open: 4 runs void | ac |
+| gain_00_mc | -1.5 to 1.5 dB | as fc_mc | -0.90 to +1.40 of 86 | open: 4 runs void | ac |
+| step_01_mc | 5.5 to 6.5 dB | as fc_mc | 5.76 to 6.25 of 86 | open: 4 runs void | ac |
+| step_10_mc | 11.5 to 12.5 dB | as fc_mc | 11.75 to 12.36 of 86 | open: 4 runs void | ac |
+| step_11_mc | 17.5 to 18.5 dB | as fc_mc | 17.78 to 18.54 of 86 | open: 0.038 dB over in one | ac |
+| fg_rectify_mc | at most 10 mV | 30 at slow | 2.73 to 4.62 mV | 5.4 mV | prwalk |
+| pr_tohm_mc | 3 to 30 Tohm | 30 at slow | 35.7 to 79.2 | open: all over | ota |
+| ota_gm_mc | 2.2 to 3.8 nA/V | 30 at typical | 3.15 to 3.44 | 22 % | ota |
+
+In 4 of the 90 ac samples ngspice's operating point falls back to its
+transient op, which voids the run; the spreads are those of the other 86
+(see `doc/failures.rst`). gain_a keeps 5 % of its limit at fast, under the
+10 % of the other rows, and reads 201 at ff, 70 C and 1.35 V (make
+crossings), where the gain rows still hold. The stretch rows read -54.7 dB for thd at
+typical (at most -50) and 196 to 200 uV for noise (at most 150, missed).
+The model, logic and flow rows are not built yet. The drawn OTA passes its
+own configuration, `signoff/issel_ota.toml`: zero DRC errors, an LVS
+match, and ota_gm of 3.10, 3.28 and 3.54 nA/V at slow, typical and fast.
 
 ## Set-up
 
@@ -74,8 +90,12 @@ make check   # the tests as CI runs them: pytest, signoff run, open items
 
 `make tt` leaves each bench's table in `build/signoff/issel.sim.BENCH/spec/`.
 `.ci/run` is the CI entry; it installs what is missing and runs `make check`.
-Longer records that CI does not run are make targets: `overload`,
-`longtone`, `longthd`, `resetlong`, `gmsw-dc`, `tran-timing` and `crossings`.
+Longer records that CI does not run are make targets, each recorded in the
+datasheet: `overload`, `longtone`, `longthd`, `resetlong`, `headroom`,
+`gmsw-dc`, `tran-timing`, `crossings` and `mismatch200`; `layout` draws
+issel_ota, `layout-png` its picture and `plots` the datasheet's curves.
+RST_N must stay low for 50 ms after the supply has risen (see the
+datasheet's start-up section).
 
 ## Tools
 
@@ -107,23 +127,30 @@ ngspice thread per run.
 
 | Run | Wall | CPU |
 |---|---|---|
-| `.ci/run` on a clean clone, empty HOME | 510 s | 3418 s user |
+| `.ci/run` on a clean clone, empty HOME | 1441 s | 10652 s user |
 
-CPU time of each bench at the typical corner (`signoff sim ... --corner tt
---samples 0`, one run at a time):
+The wall time is within the specification's aim of 30 minutes; the CPU
+time counts every worker that signoff starts. CPU time of each bench at the typical corner with the
+extracted OTA (`signoff sim signoff/issel.toml BENCH --corner tt --samples
+0`, timed with `/usr/bin/time`, other runs sharing the machine):
 
 | Bench | CPU (s) | Bench | CPU (s) |
 |---|---|---|---|
-| ac (four codes) | 23.9 | tran | 39.6 |
-| thd | 43.8 | stab | 33.4 |
-| noise | 8.6 | startup | 82.2 |
-| ota | 3.3 | fgdc | 1.9 |
-| power (clock running, 10 ms) | 141.0 | prdc | 70.0 |
+| ac (four codes) | 18.8 | tran | 74.8 |
+| thd | 217.0 | stab | 197.6 |
+| noise | 64.7 | startup | 200.0 |
+| ota | 18.8 | fgdc | 4.8 |
+| power (clock running, 10 ms) | 332.3 | prwalk | 162.6 |
+| reset | 36.9 | | |
 
-The mismatch rows multiply the ac bench by 90 and the ota bench by 30,
-which is most of the CI time.
+The mismatch rows multiply the ac bench by 90 and the ota and prwalk
+benches by 30, which is most of the CI time. `make mismatch200` (200 ac
+samples at slow and 1.35 V) took about 57 minutes of wall time at low
+priority beside other runs.
 
 The tran bench holds the clock once the code has loaded. `make tran-timing`
-runs it at the typical corner both ways: 46.9 s of CPU with the clock held
-and 3743 s with the 32.768 kHz clock running for the whole 0.3 s record. The
-gain at 26.5 Hz reads 6.15 dB and 6.30 dB.
+ran it at the typical corner both ways on the schematic of an earlier
+design:
+46.9 s of CPU with the clock held and 3743 s with the 32.768 kHz clock
+running for the whole 0.3 s record. The gain at 26.5 Hz read 6.15 dB and
+6.30 dB.
