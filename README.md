@@ -6,7 +6,7 @@ centred near 26.5 Hz passes the intracardiac electrogram, and a gain stage
 after it gives 0, 6, 12 or 18 dB from the S1 and S2 pins. Every
 transconductor is a PMOS current-division OTA whose pair sits on two
 floating gates, each driven through a 1/9 MIM divider and held at its
-input's DC level by a gate-biased pseudo-resistor. The filter draws 0.79 uW
+input's DC level by a gate-biased pseudo-resistor. The filter draws 0.83 uW
 from 1.5 V (power bench, typical corner).
 
 ```
