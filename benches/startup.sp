@@ -21,8 +21,8 @@ VSIG ins vcms SIN(0 20m 26.5)
 RIN ins in 10k
 
 * pins through 1 kohm with 5 ns edges: the power-on reset holds RST_N low for
-* 50 ms, the datasheet's minimum, eight clock cycles then load code 01, and the clock holds low for the
-* rest of the run
+* 50 ms, the datasheet's minimum, eight clock cycles then load code 01, and
+* the clock holds low for the rest of the run
 VS1 s1d 0 PWL(0 0 100u {vdd})
 VS2 s2d 0 0
 VRST rstd 0 PWL(0 0 50m 0 50.000005m {vdd})

@@ -298,8 +298,8 @@ voltage at every code. With the dump and output paths on separate cascodes,
 the first cut's units saw code-dependent drain voltages and code 11 reached
 7.82 of 8 units. Its CA and CB are scaled by 9/6 with its gate load, and CA
 (17.7 um) is 6.5 % larger than a CB unit (17.15 um), which raises its alpha
-so that code 00 reads +0.17 dB at typical with the extracted load OTAs
-instead of -0.33 dB. Its pseudo-resistors, wells and reset switches are
+so that code 00 reads +0.17 dB at typical instead of -0.33 dB (ac bench,
+extracted OTA, after and before the trim). Its pseudo-resistors, wells and reset switches are
 those of issel_ota, with the well divider of the schematic (7.28 and
 6.56 um), since issel_gmsw is not drawn. It drives two issel_ota loads in unity
 feedback, so the gain is n/2 with n = 1, 2, 4 or 8.
@@ -413,16 +413,18 @@ Changes from the plan
        by 7.72 um instead of 7.28 and 6.56 um
      - The drawn well carries about 35 fF to ground that does not follow
        the MIM corner; at the schematic's size it walked the floating gate
-       56 mV at typical with 300 mV at OUT (see the failure notes).
+       56 mV at typical with 300 mV at OUT (prwalk, extracted; see the
+       failure notes).
    * - issel_gmsw's CA 17.7 um, 6.5 % above a CB unit
-     - Code 00 read -0.33 dB at typical with the extracted OTA, and 2 of 90
-       mismatch samples fell below -1.5 dB; the larger CA raises the gain
+     - Code 00 read -0.33 dB at typical (ac bench, extracted), and 2 of 90
+       mismatch samples fell below -1.5 dB in a clean-clone run; the larger CA raises the gain
        stage's alpha and centres code 00 on 0 dB.
    * - A switch per side ties each pseudo-resistor well to its input while
        RST_N is low, in issel_ota and issel_gmsw, and RST_N stays low for at
        least 50 ms after the supply has risen
      - Without the switch the supply ramp left the wells off their inputs,
-       and OUT sat 69 mV from VCM 0.25 s after the ramp at fast; a 20 ms
+       and OUT sat 69 mV from VCM 0.25 s after the ramp at fast (reset
+       bench, extracted); a 20 ms
        reset released the pseudo-resistor gates before VPR had settled
        (see the failure notes).
 

@@ -1312,3 +1312,7 @@ C {devices/lab_pin.sym} 2840 2830 0 1 {name=l957 sig_type=std_logic lab=MN}
 C {devices/lab_pin.sym} 2800 2800 0 0 {name=l958 sig_type=std_logic lab=RST_N}
 C {devices/lab_pin.sym} 2840 2770 0 1 {name=l959 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 2840 2800 0 1 {name=l960 sig_type=std_logic lab=MN}
+T {well switch 0.42/0.5, the narrowest lvt
+device: least junction on the well and
+least charge into it when RST_N rises} 2760 2400 0 0 0.3 0.3 {}
+T {well switch 0.42/0.5, as on the P side} 2760 2700 0 0 0.3 0.3 {}
