@@ -9,7 +9,7 @@ BENCHES := ac thd noise ota power tran stab startup fgdc prwalk reset
 
 .PHONY: all deps check test signoff tt clean
 
-all: deps cells logic layout
+all: deps cells logic layout model
 
 deps:
 	.ci/deps
@@ -17,6 +17,9 @@ deps:
 include mk/cells.mk
 include mk/logic.mk
 include mk/layout.mk
+include mk/model.mk
+include mk/verif.mk
+include mk/flow.mk
 
 # typical-corner benches and their table
 # a bench that misses or fails is listed at the end and does not stop the others
