@@ -114,6 +114,34 @@ the supply ramp: held in reset, VPR is within 1 mV of its final level
 the reset deck, extracted), so RST_N has to stay low for 50 ms (see
 Start-up).
 
+Bias
+----
+
+issel_bias mirrors IREF from a master diode of nine pfet units (1.5/6,
+5.56 nA each at 50 nA); the units are long for matching and whole units set
+every ratio. Each filter transconductor's tail has four units (22.2 nA),
+T0 has eight for the two input transconductors that share it, the gain
+stage's issel_gmsw has 18 and its two loads share 24. A replica of the pair (lvt 2/20 with its well at VDD) at the pair's
+current density finds the common source, and an lvt device of 0.42/10
+below it sets VBPC for about 0.2 V of source-drain voltage across the pair
+at typical. An nfet reference of 2/8 feeds the 2/8 sinks, and a narrow,
+long nfet diode (0.42/8) gives VBNC. VPR comes from the pseudo-resistor replica described above, closed
+by a 20/1 follower, and VPR2 from a copy of that loop sourced from VPR.
+Every output carries an estimated 20 fF of wiring in the schematic.
+
+Biquads
+-------
+
+Each biquad is four issel_ota with C1 at the band-pass node and C2 at the
+integrator node, both returned to VCM (spice/issel_biquad.spice). C1 is
+four MIM units of 19.61 by 19.61 um and C2 44 units of 30 by 30 um, plus
+30 fF of wiring on each node. With the gate loads of the three inputs on
+the band-pass node and the one on the integrator node, the node totals are
+4.27 and 79.4 pF, both 7 % above the plan's 4 and 74 pF, which keeps Q and
+puts fc on 26.5 Hz at the measured Gm. The first biquad has a second input
+transconductor on IN, so its centre gain is 2 and the noise of everything
+after it counts half.
+
 Layout of issel_ota
 -------------------
 
@@ -307,10 +335,50 @@ feedback, so the gain is n/2 with n = 1, 2, 4 or 8.
 Logic
 -----
 
-issel_ctrl synchronises S1 and S2 with two flip-flops each and loads
-EN = {S1 & S2, S2, S1 | S2} only when the synchronised pair has agreed on two
-successive edges. Yosys maps it onto sky130_fd_sc_hd, and the transient
-benches simulate those cells as transistors.
+issel_ctrl (rtl/issel_ctrl.sv) synchronises S1 and S2 with two flip-flops
+each and loads EN = {S1 & S2, S2, S1 | S2} only when the synchronised pair
+has agreed on two successive edges, so all EN bits change on one edge and a
+skew between the pins within one clock period never loads an intermediate
+code. A skew spanning two or more rising edges holds the intermediate code
+for two samples, and it is then loaded as a code of its own. RST_N clears
+every flip-flop at once and gives code 00. A code reaches EN on the fourth
+rising edge after the pins change. Yosys maps issel_ctrl onto
+sky130_fd_sc_hd, and the transient benches simulate those cells as
+transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Run
+   * - Testbench against a cycle model of the behaviour above: the 16
+       code-to-code changes, the S1-S2 skew swept across a clock edge
+       (61 offsets from 2 us before to 2 us after, down to 1 ps, and
+       skews of one to 3.5 periods), reset at five points of a load
+     - 0 failures in 30,456 checks (1,424 cases)
+     - logic bench, logic/issel_ctrl_tb.sv in Icarus
+   * - EN with no X or Z bit from the first assertion of RST_N on,
+       through reset and later loads
+     - 0 of 440 samples
+     - logic bench, logic/issel_ctrl_reset_tb.sv
+   * - Stock OpenROAD flow (flow/run.sh, sky130hd, 60 by 60 um die),
+       timed on the routed design with one Liberty corner at a time,
+       5 % derate
+     - worst slack 0.572 ns at ss, 100 C, 1.60 V and 0.104 ns at ff,
+       -40 C, 1.95 V, both hold on the first synchroniser stage; setup
+       slack about 24.4 us
+     - flow bench
+   * - Routing DRC and antenna violations after detailed routing
+     - 0
+     - flow bench
+
+The flow maps 31 cells (nine flip-flops) and adds port buffers and a
+four-cell clock tree. S1 and S2 are false paths into their synchronisers,
+and RST_N is timed for recovery and removal with an input delay of a fifth
+of the period. The planted fault ``tests/faults/en_without_agreement.patch``
+loads EN on every edge without the agreement check, and the logic bench
+reports 8404 failures on it.
 
 Noise
 -----
@@ -357,6 +425,157 @@ released earlier, the gates start high and the filter's dc levels take
 seconds to recover. From that reset, OUT is within 2.6, 2.3 and 3.3 mV of
 VCM at code 11 0.25 to 0.3 s after the ramp at typical, slow and fast
 (reset bench, extracted).
+
+Verilog-A model
+---------------
+
+``model/issel.va`` is the filter as its equations, for OpenVAF (``make
+model`` compiles it to build/model/issel.osdi). It has three pins, IN, VCM
+and OUT, and the gain code as a parameter. Every transconductor is its
+pair's large-signal transfer driven from a floating gate:
+
+   i_out = 2 nU_T (Gm / alpha) tanh(v_fg / (2 nU_T))
+
+where v_fg is the difference of the two floating gates. The gate on the
+signal side is a node of its own, tied to its input by CA = cin / (1 -
+alpha) and by the pseudo-resistor R, and to VCM by CA (1 - alpha) / alpha,
+so the model has the input load of every gate and its lag network (1 + s R
+CA) / (1 + s R C_tot). The gate on the VCM side sits on VCM. Each output
+adds its gout and cout to its node. The biquads are C1 and C2 with the
+eight transconductors of the plan's Gm-C equations, the first with gm1
+doubled, and the gain stage is n units of issel_gmsw into the two loads in
+unity feedback, gain n/2.
+
+The model bench (``python3 -m measure.model``, a command bench on
+issel_ota, issel_gmsw and issel_bias) takes every parameter from block
+simulations at the corner it runs at, with the extracted issel_ota. Each
+transconductor is driven at its positive input through 10 kohm with its
+output held at VCM: Gm, alpha and cin from AC at 26.5 Hz, gout and cout
+from the output admittance, R from a current at the floating gate at 1 uHz,
+and nU_T from a tanh fitted to a DC sweep of the input up to 150 mV
+(benches/model_cells.sp). The two loads of the gain stage share their tail
+and inputs and are measured together. C1 and C2 are the capacitors of
+spice/issel_biquad_caps.spice driven at 26.5 Hz. The bench then runs the
+model and the transistor filter at code 00 and compares their centre
+frequencies:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Typical
+     - Slow
+     - Fast
+   * - Gm of issel_ota (nA/V)
+     - 3.28
+     - 3.10
+     - 3.54
+   * - alpha of issel_ota
+     - 0.0937
+     - 0.0940
+     - 0.0934
+   * - R of issel_ota (Tohm)
+     - 21.3
+     - 48.8
+     - 2.22
+   * - nU_T of issel_ota (mV)
+     - 54.0
+     - 51.5
+     - 58.3
+   * - Gm of the two loads together (nA/V)
+     - 17.6
+     - 17.0
+     - 18.5
+   * - Gm of one issel_gmsw unit (nA/V)
+     - 9.25
+     - 8.94
+     - 9.74
+   * - C1 and C2 as drawn, with wiring (pF)
+     - 3.15, 80.0
+     - 3.55, 89.8
+     - 2.78, 70.8
+   * - fc of the model (Hz)
+     - 26.21
+     - 22.17
+     - 31.68
+   * - fc of the transistors (Hz)
+     - 26.40
+     - 22.32
+     - 31.93
+   * - fc_error_pct, at most 5 %
+     - 0.75
+     - 0.67
+     - 0.80
+
+The figures come from ``signoff sim signoff/issel.toml model`` at each
+corner (model against extracted transistors). The fitted nU_T is larger
+than the 35 to 40 mV of a pair in weak inversion. The fit describes the
+whole transconductor up to 150 mV, not the pair alone, and the reason for
+the difference has not been traced. Row
+model_fc_hz holds the model's own fc in the specification's window at each
+corner. The planted fault ``tests/faults/bias_reference_units.patch``
+draws issel_bias's master diode with five units instead of nine; the model
+then reads 44.96 Hz against the transistors' 45.30 Hz at typical, and row
+model_fc_hz catches it.
+
+The model leaves out the supply rails, the single-ended mirror's even
+harmonics, noise, mismatch and the walk of a floating gate under a large
+tone (the pseudo-resistor is linear in it). Within those limits it serves
+the records that are too long for the transistors:
+
+.. image:: thd_model.png
+
+``make model-thd`` drives a 30 Hz tone of 5 to 200 mV at each code for
+1.5 s at 50 us steps, with the parameters of the model bench at typical,
+and reads THD over the last four periods. At 75 mV and code 00 the model
+reads -57.9 dB, against -54.7 dB on the transistors (thd bench,
+extracted), whose single-ended mirror adds even harmonics that the model
+lacks. By the model alone,
+THD reaches -38 dB at 132 mV at code 10 and 61 mV at code 11, and stays
+below it up to 200 mV at codes 00 and 01 (-40.5 and -42.9 dB there). OUT
+then swings 0.42 V and more at codes 01 to 11, which the rails of a
+1.35 V supply cut short, so the input range per code in Input range, from
+the transistors, is the one that holds. With the parameters of the model
+bench at ff, 70 C and 1.35 V (``signoff sim signoff/issel.toml model
+--corner fast --at vdd=1.35``), the model reads -62.0 dB at 75 mV and
+code 00, where the transistors read -30.9 dB (make crossings, extracted):
+the distortion of the fast corner below 1.8 V does not show in the
+transconductors' DC transfer up to 150 mV, and the model does not
+represent it.
+
+.. image:: spectrum_model.png
+
+``make model-spectrum`` runs 20 mV at 26.5 Hz with 20 mV at 1 kHz at code
+01 for 60 s at 20 us steps and fits the tones over the last 59 s: 6.28 dB
+at 26.5 Hz and -36.30 dB at 1 kHz, a rejection of 42.6 dB, against 6.16 dB
+and 43.4 dB from the transistors' tran bench over 0.35 s (extracted, code
+01 loaded through issel_ctrl). HD3 of the tone reads -84.3 dBc, and the
+intermodulation products at 973.5 and 1026.5 Hz lie below -180 dBc.
+
+Changes from the reference design
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Reason
+   * - 0.35 um CMOS to SKY130, 1.35 to 1.8 V
+     - The target process and cell.
+   * - Gm from 4.9 to 3.28 nA/V, C1 and C2 node totals of 4.27 and 79.4 pF
+     - Moves f0 from 40 Hz to 26.5 Hz, the geometric centre of 10 and 70 Hz.
+   * - Floating-gate charge set by a gate-biased pseudo-resistor to the
+       input, with its well and gate driven at signal frequency
+     - The kit cannot program floating charge, DC coupling closes every
+       loop at DC, and a fixed-gate pair rectifies a large tone.
+   * - Cascoded output branches
+     - The floating-gate divider cuts Gm but not the output conductance.
+   * - C1 and C2 drawn less the input loads of the transconductors
+     - The design equation needs node totals.
+   * - A gain stage after the filter, not shared with the biquads
+     - The specification places one gain step after the filter.
+   * - PTAT IREF
+     - Subthreshold Gm follows I / U_T.
 
 Changes from the plan
 ---------------------
@@ -506,6 +725,15 @@ Records outside CI
        5.72 to 6.32 dB (6.04, 0.13); step_10 11.68 to 12.47 dB (12.07,
        0.15); step_11 17.63 to 18.73 dB (18.11, 0.18), with 6 samples over
        18.5 dB. Only step_11 leaves its window.
+   * - THD against input amplitude at each code, 30 Hz
+     - make model-thd
+     - Verilog-A model with the model bench's parameters at typical; see
+       Verilog-A model. THD reaches -38 dB at 132 mV at code 10 and 61 mV
+       at code 11, and stays below it up to 200 mV at codes 00 and 01.
+   * - 26.5 Hz with a 1 kHz interferer for 60 s, code 01
+     - make model-spectrum
+     - Verilog-A model at typical: 6.28 dB at 26.5 Hz, 42.6 dB of
+       rejection at 1 kHz, HD3 -84.3 dBc.
    * - Transient with the clock running for the whole record
      - make tran-timing
      - 3743 s of CPU against 46.9 s with the clock held; the gain at
@@ -514,16 +742,16 @@ Records outside CI
 Open items
 ----------
 
-The rows that are not met and the parts not built yet are listed in
-``signoff/pending``, each with its best figure and reason. Of the built
-rows: pr_tohm misses at both extreme corners and across the slow samples,
-as the transconductor section explains; fg_gmin_shift_mv misses at slow
-by 0.11 mV, which the well reset switch brought and the slow corner's
-pseudo-resistor makes visible; the five mismatch rows of the ac bench
-lose 4 of 90 runs to ngspice's transient-op fallback, and one sample's
-code 11 step reads 0.038 dB over; THD at the fast corner below 1.8 V is
-under the specification's -38 dB. The Verilog-A model, the logic's
-benches and flow, two planted faults and the fully differential version
-are not built yet, and the 200-sample mismatch record has not been run.
+The rows that are not met are listed in ``signoff/pending``, each with its
+best figure and reason. pr_tohm misses at both extreme corners and across
+the slow samples, as the transconductor section explains;
+fg_gmin_shift_mv misses at slow by 0.11 mV, which the well reset switch
+brought and the slow corner's pseudo-resistor makes visible; the five
+mismatch rows of the ac bench lose 4 of 90 runs to ngspice's transient-op
+fallback, and one sample's code 11 step reads 0.038 dB over; THD at the
+fast corner below 1.8 V is under the specification's -38 dB. The fully
+differential version is not built.
 
-The plots are written by ``doc/plots.py`` from the runs of ``make tt``.
+The response, noise and start-up plots are written by ``doc/plots.py``
+from the runs of ``make tt``, and the two model plots by
+``model/records.py`` from ``make model-thd`` and ``make model-spectrum``.

@@ -38,7 +38,9 @@ schematic or from the capacitance-only extraction of the drawn issel_ota
        7 % for the measured Gm of 3.28 nA/V, which keeps Q. fc is 26.40 Hz
        at typical, 22.32 Hz at slow and 31.93 Hz at fast (ac bench,
        extracted).
-     - cin_pf of the ota bench; fc of the ac bench.
+     - cin_pf of the ota bench; fc of the ac bench; the model bench
+       takes cin of each kind of transconductor as its gate load, and
+       row model_fc compares the model's fc with the transistors'.
    * - R3
      - Mismatch of 2.5 % per OTA fails the gain rows in most 90-sample sets.
      - blocking
@@ -103,8 +105,15 @@ schematic or from the capacitance-only extraction of the drawn issel_ota
        10.
      - minor
      - EN loads only after the synchronised pins agree on two successive
-       edges (rtl/issel_ctrl.sv).
-     - The logic bench is not built yet and is listed as pending.
+       edges (rtl/issel_ctrl.sv). A skew that spans two or more rising
+       edges holds the intermediate code on the pins for two samples, so
+       it is loaded as a code of its own, as the rule intends.
+     - Row logic_bench: logic/issel_ctrl_tb.sv sweeps the second pin's
+       edge from 2 us before to 2 us after a clock edge, down to 1 ps from
+       it, in both pin orders for every two-bit change, and asserts that
+       EN holds only the old or the new code while the skew spans one edge.
+       0 failures in 30,456 checks; with
+       tests/faults/en_without_agreement.patch it reports 8404.
    * - S1
      - A fixed-gate pseudo-resistor rectifies a 75 mV tone and walks the
        floating gate off its input over R C, so a THD run that starts from

@@ -417,3 +417,16 @@ for 6.02, -0.08 dB across biquad 2 and -6.16 dB across the gain stage
 for -6.02. issel_gmsw's CA went from 17.15 to 17.7 um, 6.5 % larger than a
 CB unit, which raises its alpha and all four gains by 0.49 dB: gain_00 is
 +0.17 dB at typical (ac bench, extracted), and the steps are unchanged.
+
+Operating points of the model bench's transconductors
+-----------------------------------------------------
+The first model bench held the outputs of issel_ota, the two loads and
+issel_gmsw at VCM in one circuit. Each of them alone reached its operating
+point, but any two together ended on ngspice's transient-op fallback at
+every corner, and the two loads on their shared tail with separately held
+outputs did as well. The bench now runs one kind a run, with the two loads
+driven together into one held output. Its DC sweep down from VCM then
+ended on the fallback for the loads at slow, with singular nodes between
+the NMOS mirror and its cascodes, and KLU made it worse (2 minutes, no
+convergence). The sweep now runs from VCM up to 150 mV only, since the
+pair's tanh is odd, and a run that ends on the fallback fails the bench.

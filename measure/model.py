@@ -2,7 +2,6 @@ import math
 import os
 import re
 import subprocess
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import numpy as np
 
 from measure.bandpass import passband
 from measure.raw import MeasureError, read, read_columns
+from measure.script import report
 
 OSDI = Path("build/model/issel.osdi")
 LEVELS = ["spice/issel_biquad.spice", "spice/issel_biquad_caps.spice", "spice/issel_gain.spice",
@@ -193,22 +193,16 @@ def bench(folder, root, header, netlist, pdk_root):
 
 
 def main():
-    try:
+    def compute():
         env = {name: os.environ.get(name) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
                                                       "PDK_ROOT")}
         missing = [name for name, value in env.items() if not value]
         if missing:
             raise MeasureError(f"{', '.join(missing)} not set")
-        result = bench(Path(env["SIGNOFF_DIR"]), Path.cwd(), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                       env["PDK_ROOT"])
-        for key, value in result:
-            if not math.isfinite(value):
-                raise MeasureError(f"{key} is not finite")
-    except MeasureError as error:
-        print(f"measure.model: {error}", file=sys.stderr)
-        sys.exit(1)
-    for key, value in result:
-        print(f"{key} = {value:.6g}")
+        return bench(Path(env["SIGNOFF_DIR"]), Path.cwd(), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                     env["PDK_ROOT"])
+
+    report("measure.model", compute)
 
 
 if __name__ == "__main__":

@@ -26,13 +26,11 @@ def check_operating_point(folder):
         raise MeasureError("the simulation did not converge")
 
 
-def run(name, measure):
+def report(name, compute):
     # figures are printed only once all of them are known, so a failure
     # part way leaves nothing on stdout that could be taken as a result
     try:
-        folder = signoff_dir()
-        check_operating_point(folder)
-        figures = list(measure(folder))
+        figures = list(compute())
         for key, value in figures:
             if not math.isfinite(value):
                 raise MeasureError(f"{key} is not finite ({value})")
@@ -42,3 +40,12 @@ def run(name, measure):
 
     for key, value in figures:
         print(f"{key} = {value:.6g}")
+
+
+def run(name, measure):
+    def compute():
+        folder = signoff_dir()
+        check_operating_point(folder)
+        return measure(folder)
+
+    report(name, compute)

@@ -55,6 +55,13 @@ share of the window for two-sided rows. Rows marked open stand in
 | pr_tohm | 3 to 30 Tohm | 21.3 | 48.6 | 2.22 | open: out at slow and fast | ota |
 | fg_rectify_mv | at most 10 mV | 3.33 | 3.63 | 7.23 | 2.8 mV (fast) | prwalk |
 | out_reset_mv | at most 30 mV | 2.63 | 2.26 | 3.26 | 26.7 mV (fast) | reset |
+| model_fc (model against transistors) | at most 5 % | 0.75 | 0.67 | 0.80 | 4.2 % (fast) | model |
+| model_fc_hz (the model's fc) | 20 to 35 Hz | 26.21 | 22.17 | 31.68 | 14 % (slow) | model |
+| logic_bench | 0 failures | 0 | | | 0 | logic |
+| logic_reset | 0 unknowns | 0 | | | 0 | logic |
+| flow_slack_slow | at least 0 ns | 0.572 | | | 0.572 ns | flow |
+| flow_slack_fast | at least 0 ns | 0.104 | | | 0.104 ns | flow |
+| flow_violations | 0 | 0 | | | 0 | flow |
 
 Mismatch, fixed seeds:
 
@@ -75,7 +82,12 @@ transient op, which voids the run; the spreads are those of the other 86
 10 % of the other rows, and reads 201 at ff, 70 C and 1.35 V (make
 crossings), where the gain rows still hold. The stretch rows read -54.7 dB for thd at
 typical (at most -50) and 196 to 200 uV for noise (at most 150, missed).
-The model, logic and flow rows are not built yet. The drawn OTA passes its
+The logic and flow rows run once, with no circuit corner: the logic
+bench in Icarus, and the flow timed at the slow (ss, 100 C, 1.60 V) and
+fast (ff, -40 C, 1.95 V) Liberty corners of sky130_fd_sc_hd with a 5 %
+derate. The model rows compare the Verilog-A model, with its parameters
+from block simulations at the corner, with the transistor filter at code
+00. The drawn OTA passes its
 own configuration, `signoff/issel_ota.toml`: zero DRC errors, an LVS
 match, and ota_gm of 3.10, 3.28 and 3.54 nA/V at slow, typical and fast.
 
@@ -92,7 +104,10 @@ make check   # the tests as CI runs them: pytest, signoff run, open items
 `.ci/run` is the CI entry; it installs what is missing and runs `make check`.
 Longer records that CI does not run are make targets, each recorded in the
 datasheet: `overload`, `longtone`, `longthd`, `resetlong`, `headroom`,
-`gmsw-dc`, `tran-timing`, `crossings` and `mismatch200`; `layout` draws
+`gmsw-dc`, `tran-timing`, `crossings` and `mismatch200`, and on the
+Verilog-A model `model-thd` and `model-spectrum`. `model` compiles the
+model, `logic-test` runs the logic's Icarus benches, `flow` runs the
+OpenROAD flow of issel_ctrl, `layout` draws
 issel_ota, `layout-png` its picture and `plots` the datasheet's curves.
 RST_N must stay low for 50 ms after the supply has risen (see the
 datasheet's start-up section).
@@ -103,7 +118,9 @@ The project needs `signoff`, the sign-off command installed on the machine
 (`signoff help`); it is not part of this repository. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. While rows stay open the
 verdict is SIGNOFF OPEN. The other tools are ngspice, xschem, Yosys with
-read_slang, and the SKY130 PDK under `$PDK_ROOT`. Python packages
+read_slang, Magic, Netgen, OpenVAF, Icarus Verilog, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 PDK under
+`$PDK_ROOT`. Python packages
 (numpy, scipy, spicelib, pytest, matplotlib) are installed into
 `build/venv` from `requirements.txt`.
 
@@ -113,8 +130,11 @@ read_slang, and the SKY130 PDK under `$PDK_ROOT`. Python packages
 | `layout/` | Magic script that draws issel_ota, and its picture |
 | `spice/` | issel_biquad, issel_biquad_caps, issel_gain, issel_core, issel |
 | `rtl/`, `synth/` | issel_ctrl and its mapping onto sky130_fd_sc_hd |
+| `logic/` | Icarus testbench and reset test of issel_ctrl |
+| `flow/` | OpenROAD flow script, configuration and constraints of issel_ctrl |
+| `model/` | Verilog-A model of the filter and its records |
 | `benches/` | ngspice decks of the signoff benches and the longer records |
-| `measure/` | Python measurements run after each deck |
+| `measure/` | Python measurements run after each deck, and the model bench |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `runs/` | configuration of the records outside CI |
 | `tests/` | pytest cases, planted faults |
@@ -127,9 +147,10 @@ ngspice thread per run.
 
 | Run | Wall | CPU |
 |---|---|---|
-| `.ci/run` on a clean clone, empty HOME | 1441 s | 10652 s user |
+| `.ci/run` on a clean clone, empty HOME | 1731 s | 12333 s user |
 
-The wall time is within the specification's aim of 30 minutes; the CPU
+The wall time is within the specification's aim of 30 minutes, with a
+pytest run and an ngspice run sharing the machine for part of it; the CPU
 time counts every worker that signoff starts. CPU time of each bench at the typical corner with the
 extracted OTA (`signoff sim signoff/issel.toml BENCH --corner tt --samples
 0`, timed with `/usr/bin/time`, other runs sharing the machine):
@@ -141,7 +162,8 @@ extracted OTA (`signoff sim signoff/issel.toml BENCH --corner tt --samples
 | noise | 64.7 | startup | 200.0 |
 | ota | 18.8 | fgdc | 4.8 |
 | power (clock running, 10 ms) | 332.3 | prwalk | 162.6 |
-| reset | 36.9 | | |
+| reset | 36.9 | model | 26.2 |
+| logic | 1.2 | flow | 67.4 |
 
 The mismatch rows multiply the ac bench by 90 and the ota and prwalk
 benches by 30, which is most of the CI time. `make mismatch200` (200 ac
