@@ -31,12 +31,16 @@ VC2 lpc vcms dc 0 ac 0
 .control
 save all
 
+* each group ends by destroying its plots, so a failed analysis leaves no
+* vectors of the one before it for the next group to read
+
 * large-signal transfer, swept up from VCM so that each point starts from its
 * neighbour's solution. The sweep stops at 150 mV, where one side of the pair
 * is nearly off; the sweep down from VCM ends on singular nodes between the
 * NMOS mirror and its cascodes at slow, and the pair's tanh is odd
 dc vin 0 0.15 0.01
 write dc_pos.raw v(inp) i(vout)
+destroy all
 reset
 
 * transconductance, divider and input capacitance at the centre frequency
@@ -49,6 +53,7 @@ echo "gm = $&gm"
 echo "alpha = $&alpha"
 echo "cin = $&cin"
 alter vin acmag=0
+destroy all
 
 * output admittance with the input at rest
 alter vout acmag=1
@@ -59,6 +64,7 @@ let cout = imag(y) / (2 * pi * 26.5)
 echo "gout = $&gout"
 echo "cout = $&cout"
 alter vout acmag=0
+destroy all
 
 * pseudo-resistor, far below its corner
 alter ipr acmag=1
@@ -66,6 +72,7 @@ ac lin 1 1e-6 1e-6
 let rpr = abs(v(xdut.fgp))
 echo "rpr = $&rpr"
 alter ipr acmag=0
+destroy all
 
 * node totals of c1 and c2
 alter vc1 acmag=1

@@ -24,8 +24,11 @@ CL out 0 2p
 .control
 save v(out) v(in) v(xdut.bp1) v(xdut.bp2)
 op
-let worst = max(abs(v(out) - 0.45), abs(v(xdut.bp1) - 0.45), abs(v(xdut.bp2) - 0.45))
-if worst > 0.15
+* an output far off VCM means a false operating point, not an offset
+let out_off = abs(v(out) - 0.45)
+let bp1_off = abs(v(xdut.bp1) - 0.45)
+let bp2_off = abs(v(xdut.bp2) - 0.45)
+if out_off > 0.15 or bp1_off > 0.15 or bp2_off > 0.15
   echo "ERROR: operating point off VCM"
   quit 1
 end

@@ -136,9 +136,13 @@ Each biquad is four issel_ota with C1 at the band-pass node and C2 at the
 integrator node, both returned to VCM (spice/issel_biquad.spice). C1 is
 four MIM units of 19.61 by 19.61 um and C2 44 units of 30 by 30 um, plus
 30 fF of wiring on each node. With the gate loads of the three inputs on
-the band-pass node and the one on the integrator node, the node totals are
-4.27 and 79.4 pF, both 7 % above the plan's 4 and 74 pF, which keeps Q and
-puts fc on 26.5 Hz at the measured Gm. The first biquad has a second input
+the band-pass node (0.54 pF each, extracted), the one on the integrator
+node and the transconductors' outputs, the node totals are 4.86 and
+80.6 pF at typical (parameters of the model bench). That puts fc on
+26.40 Hz at the measured Gm of 3.28 nA/V (ac bench, extracted), and Q is
+0.246 against the plan's 0.232. C1 was sized for inputs of about 0.36 pF,
+before the extracted cell's load was known, and ends 22 % above the plan's
+4 pF, while C2 is 9 % above its 74 pF. The first biquad has a second input
 transconductor on IN, so its centre gain is 2 and the noise of everything
 after it counts half.
 
@@ -537,8 +541,8 @@ then swings 0.42 V and more at codes 01 to 11, which the rails of a
 1.35 V supply cut short, so the input range per code in Input range, from
 the transistors, is the one that holds. With the parameters of the model
 bench at ff, 70 C and 1.35 V (``signoff sim signoff/issel.toml model
---corner fast --at vdd=1.35``), the model reads -62.0 dB at 75 mV and
-code 00, where the transistors read -30.9 dB (make crossings, extracted):
+--corner fast --at vdd=1.35``, then ``python3 -m model.records thd`` on
+its card), the model reads -62.0 dB at 75 mV and code 00, where the transistors read -30.9 dB (make crossings, extracted):
 the distortion of the fast corner below 1.8 V does not show in the
 transconductors' DC transfer up to 150 mV, and the model does not
 represent it.
@@ -562,7 +566,7 @@ Changes from the reference design
      - Reason
    * - 0.35 um CMOS to SKY130, 1.35 to 1.8 V
      - The target process and cell.
-   * - Gm from 4.9 to 3.28 nA/V, C1 and C2 node totals of 4.27 and 79.4 pF
+   * - Gm from 4.9 to 3.28 nA/V, C1 and C2 node totals of 4.86 and 80.6 pF
      - Moves f0 from 40 Hz to 26.5 Hz, the geometric centre of 10 and 70 Hz.
    * - Floating-gate charge set by a gate-biased pseudo-resistor to the
        input, with its well and gate driven at signal frequency
@@ -619,9 +623,12 @@ Changes from the plan
    * - Tail currents of 22.2 nA (four units); Gm 3.28 nA/V at typical
        (ota bench, extracted) instead of 2.9 nA/V
      - The tail is made of whole 5.56 nA units.
-   * - C1 and C2 node totals of 4.27 and 79.4 pF instead of 4 and 74 pF
-     - Both are scaled by the same 7 %, which keeps Q and puts fc on
-       26.5 Hz at the measured Gm and input loads.
+   * - C1 and C2 node totals of 4.86 and 80.6 pF at typical instead of 4
+       and 74 pF
+     - Together they put fc on 26.40 Hz at the measured Gm (ac bench,
+       extracted). C1 was sized for inputs of about 0.36 pF, and the
+       extracted OTA's inputs load it with 0.54 pF each, so Q is 0.246
+       against 0.232 (see Biquads).
    * - A cascode and nfet steering per group in issel_gmsw
      - With shared output and dump cascodes the units' drain voltages
        changed with the code, and code 11 reached 7.82 of 8 units.

@@ -33,10 +33,11 @@ schematic or from the capacitance-only extraction of the drawn issel_ota
    * - R2
      - OTA input capacitance left out of C1 moves fc 9 % low at typical.
      - serious
-     - C1 and C2 are drawn as the node totals less the measured input load
-       (cin 0.54 pF of the extracted OTA) and wiring, scaled by the same
-       7 % for the measured Gm of 3.28 nA/V, which keeps Q. fc is 26.40 Hz
-       at typical, 22.32 Hz at slow and 31.93 Hz at fast (ac bench,
+     - C1 and C2 are drawn less the input loads and wiring. The extracted
+       OTA's input is 0.54 pF, above the 0.36 pF that C1 was sized for, so
+       the node totals are 4.86 and 80.6 pF at typical (model bench) and
+       Q is 0.246 against 0.232; with Gm at 3.28 nA/V fc is 26.40 Hz at
+       typical, 22.32 Hz at slow and 31.93 Hz at fast (ac bench,
        extracted).
      - cin_pf of the ota bench; fc of the ac bench; the model bench
        takes cin of each kind of transconductor as its gate load, and

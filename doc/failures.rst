@@ -430,3 +430,41 @@ ended on the fallback for the loads at slow, with singular nodes between
 the NMOS mirror and its cascodes, and KLU made it worse (2 minutes, no
 convergence). The sweep now runs from VCM up to 150 mV only, since the
 pair's tanh is odd, and a run that ends on the fallback fails the bench.
+Measured alone on the 24 units of their shared tail, one load OTA read
+15.5 nA/V at typical against 17.6 nA/V for the two together, because a
+pair at twice the current is no longer as deep in weak inversion, so the
+two loads are measured together.
+
+Dead operating-point guard in the model bench
+---------------------------------------------
+The transistor filter's deck of the model bench took the largest offset of
+OUT, BP1 and BP2 from VCM with a three-argument max(), which ngspice
+rejects. The guard's comparison then failed too, so a false operating
+point would have passed, and the bench's script looked for "ERROR" only and
+missed ngspice's "Error:" lines. The deck now compares each node on its
+own, as the ac bench does, the script fails on any error line of a log, and
+the characterisation deck destroys its plots after each group so that a
+failed analysis cannot hand the next group the vectors of the one before.
+
+Floorplan of the logic
+----------------------
+With CORE_UTILIZATION at 40 % the flow made a die of about 30 um, too narrow
+for the platform's met4 straps, and the power grid stopped with PDN-0185.
+flow/config.mk sets a 60 by 60 um die instead.
+
+False unknown in the reset test
+-------------------------------
+Icarus 12 and 13 return 1 from $isunknown on a variable part-select such as
+v[3*i +: 3], whatever its bits, and the reset test read one unknown on a
+clean EN. The test copies each EN sample into a plain variable first.
+
+C1 sized for a smaller input load
+---------------------------------
+C1 was drawn for a 4.27 pF node total with inputs of about 0.36 pF each,
+but the extracted OTA's inputs measure 0.54 pF (ota and model benches), so
+the band-pass node totals 4.86 pF at typical and Q is 0.246 against the
+plan's 0.232. The model bench's node totals make this visible: with them
+the model's fc agrees with the transistors' within 0.8 %, while the 4.27 pF
+of the old netlist comment would put fc at 28.4 Hz. fc reads 26.40 Hz at
+the measured Gm, every row holds, and the capacitors are kept; the netlist
+comment, the datasheet and the review table now give the measured totals.

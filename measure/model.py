@@ -20,6 +20,7 @@ CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SPICEINIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
+ERROR = re.compile(r"^\s*error\b.*$", re.IGNORECASE | re.MULTILINE)
 
 # the transconductor under test of benches/model_cells.sp for each kind, and the
 # kind's suffix in the model; the two loads of the gain stage share their tail
@@ -134,11 +135,20 @@ def _ngspice(folder, deck):
     text = log.read_text(errors="replace") if log.is_file() else ""
     if result.returncode != 0 or not text:
         raise MeasureError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
+    check_log(deck, text)
+    return text
+
+
+def check_log(deck, text):
+    # ngspice carries on after an error in the control section, and a
+    # command that failed leaves the vectors of the one before it
     if "Transient op started" in text:
         raise MeasureError(f"{deck}: operating point fell back to the transient op")
-    if "ERROR" in text or "no convergence" in text.lower():
-        raise MeasureError(f"{deck} reported an error, see {log}")
-    return text
+    error = ERROR.search(text)
+    if error:
+        raise MeasureError(f"{deck}: {error.group(0).strip()}")
+    if "no convergence" in text.lower():
+        raise MeasureError(f"{deck} did not converge")
 
 
 def _sweep(run):

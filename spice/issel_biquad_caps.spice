@@ -1,15 +1,14 @@
 * issel_biquad_caps: C1 at BP and C2 at LP, both returned to VCM, and the wiring of both nodes
 .subckt issel_biquad_caps BP LP VCM VSS
-* c1 is the 4.27 pF node total less three OTA inputs and 60 fF of wiring; each input loads it
-* through CA and through the pseudo-resistor's well divider, about 50 fF more since that divider
-* doubled, so the units went from 19.85 to 19.61 um; both totals sit 7 % above 4 and 74 pF,
-* which puts fc on 26.5 Hz at the measured Gm
+* c1 is 3.12 pF drawn at typical; with 30 fF of wiring, three OTA inputs of 0.54 pF each
+* (extracted, through CA and the pseudo-resistor's well divider) and four outputs the node
+* total is 4.86 pF, which with c2 puts fc on 26.4 Hz at the measured Gm of 3.28 nA/V
 XC1_1 BP VCM sky130_fd_pr__cap_mim_m3_1 W=19.61 L=19.61
 XC1_2 BP VCM sky130_fd_pr__cap_mim_m3_1 W=19.61 L=19.61
 XC1_3 BP VCM sky130_fd_pr__cap_mim_m3_1 W=19.61 L=19.61
 XC1_4 BP VCM sky130_fd_pr__cap_mim_m3_1 W=19.61 L=19.61
 
-* c2 is the 79.4 pF node total less one OTA input and wiring
+* c2 is 80.0 pF drawn at typical, 80.6 pF with one OTA input and its wiring
 XC2_1 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XC2_2 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XC2_3 LP VCM sky130_fd_pr__cap_mim_m3_1 W=30 L=30

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.model import (DUTS, Transconductor, centre_error_pct, figures, model_card, tanh_fit,
+from measure.model import (DUTS, Transconductor, centre_error_pct, check_log, figures, model_card, tanh_fit,
                            transconductor)
 from measure.raw import MeasureError
 from model.records import card_for, input_range
@@ -120,3 +120,18 @@ def test_card_for_sets_the_code(tmp_path):
     card.write_text(".model filter issel c1=3e-12\n")
     with pytest.raises(MeasureError):
         card_for(card, 3)
+
+
+def test_check_log_passes_a_clean_log():
+    check_log("cells.sp", "Doing analysis at TEMP = 27.000000\ngm = 3.2E-09\nNote: Simulation executed\n")
+
+
+@pytest.mark.parametrize("line", [
+    'Error: RHS "max(abs(v(out)), 1, 2)" invalid',
+    "ERROR: operating point off VCM",
+    "  error: no such vector vout#branch",
+    "Note: Transient op started",
+])
+def test_check_log_fails_on_errors_and_fallback(line):
+    with pytest.raises(MeasureError):
+        check_log("filter.sp", f"Doing analysis\n{line}\nNo. of Data Rows : 1\n")

@@ -12,7 +12,7 @@ from 1.5 V (power bench, typical corner).
 ```
              biquad 1 (gm1 doubled)     biquad 2                gain stage
 IN --10k--> [gm1 gm1 gm2 gm3 gm4] -BP1-> [gm1 gm2 gm3 gm4] -BP2-> [gmsw(n) into two load OTAs] --> OUT (2 pF)
-              C1 = 4.27, C2 = 79.4 pF       C1, C2                   gain n/2, n = 1, 2, 4, 8
+              C1 = 4.86, C2 = 80.6 pF       C1, C2                   gain n/2, n = 1, 2, 4, 8
                   ^                           ^                          ^
 IREF --> [issel_bias: tails, cascode biases, pseudo-resistor gate biases VPR and VPR2]
 S1 S2 CLK RST_N --> [issel_ctrl, sky130_fd_sc_hd cells] --> EN0 EN1 EN2 ----+
@@ -147,10 +147,9 @@ ngspice thread per run.
 
 | Run | Wall | CPU |
 |---|---|---|
-| `.ci/run` on a clean clone, empty HOME | 1731 s | 12333 s user |
+| `.ci/run` on a clean clone, empty HOME | 1689 s | 12460 s user |
 
-The wall time is within the specification's aim of 30 minutes, with a
-pytest run and an ngspice run sharing the machine for part of it; the CPU
+The wall time is within the specification's aim of 30 minutes; the CPU
 time counts every worker that signoff starts. CPU time of each bench at the typical corner with the
 extracted OTA (`signoff sim signoff/issel.toml BENCH --corner tt --samples
 0`, timed with `/usr/bin/time`, other runs sharing the machine):
