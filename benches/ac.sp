@@ -19,10 +19,9 @@ VIN ins vcms dc 0 ac 1
 RIN ins in 10k
 
 * gain code through kit buffers, pins driven through 1 kohm
-.param code0=0 code1=0 code2=0
-VS0 s0 0 {vdd*code0}
-VS1 s1 0 {vdd*code1}
-VS2 s2 0 {vdd*code2}
+VS0 s0 0 0
+VS1 s1 0 0
+VS2 s2 0 0
 RS0 s0 a0 1k
 RS1 s1 a1 1k
 RS2 s2 a2 1k
@@ -41,20 +40,22 @@ CL out 0 2p
 * alone sets it
 .option klu
 
+.include benches/floating_wells.inc
+
 .control
 save v(out) v(in) v(xdut.bp1) v(xdut.bp2)
+* each code raises one more pin, as issel_ctrl's thermometer does; the pins
+* are altered in place because a reset would reload the body-resistor models
+let supply = @vsup[dc]
 foreach code 00 01 10 11
   if $code eq 01
-    alterparam code0=1
-    reset
+    alter vs0 dc = $&supply
   end
   if $code eq 10
-    alterparam code1=1
-    reset
+    alter vs1 dc = $&supply
   end
   if $code eq 11
-    alterparam code2=1
-    reset
+    alter vs2 dc = $&supply
   end
   op
   * an output far off VCM means a false operating point, not an offset

@@ -28,6 +28,8 @@ XDUT vdd 0 t8 inp vcm vcm vbpc vbnc vpr vpr2 vdd out en0 en1 en2 issel_gmsw
 * output held at VCM, i(vout) is the current out of OUT
 VOUT out vcms dc 0
 
+.include benches/floating_wells.inc
+
 .control
 * at abstol 1e-14 Newton does not settle at some codes and ngspice falls
 * back to a transient op, which leaves the floating gates off their level

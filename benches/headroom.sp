@@ -26,6 +26,8 @@ VEN2 en2 0 {vdd * en2}
 XDUT vdd 0 iref in vcm en0 en1 en2 vdd out issel_core
 CL out 0 2p
 
+.include benches/floating_wells.inc
+
 .control
 save v(out)
 * code 01 at 100 mV times scale
@@ -35,12 +37,18 @@ write headroom_01.raw v(out)
 alterparam amp=0.075
 alterparam en1=1
 reset
+foreach device $wells
+  altermod $device rbodymod=0
+end
 tran 10u 0.35 0 20u
 write headroom_10.raw v(out)
 * code 11 at 37 mV times scale
 alterparam amp=0.037
 alterparam en2=1
 reset
+foreach device $wells
+  altermod $device rbodymod=0
+end
 tran 10u 0.35 0 20u
 write headroom_11.raw v(out)
 .endc

@@ -21,6 +21,8 @@ RIN ins in 10k
 XDUT vdd 0 iref in vcm 0 0 0 vdd out issel_core
 CL out 0 2p
 
+.include benches/floating_wells.inc
+
 .control
 save v(out) v(in) v(xdut.xbq1.xgm1.fgp) v(xdut.xbq1.lp)
 tran 100u 30 0 100u

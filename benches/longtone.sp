@@ -14,6 +14,8 @@ RIN ins inp 10k
 XDUT vdd 0 t1 inp out vcm vbpc vbnc vpr vpr2 vdd out issel_ota
 CL out 0 4p
 
+.include benches/floating_wells.inc
+
 .control
 save v(xdut.fgp) v(inp)
 tran 100u 30 0 200u

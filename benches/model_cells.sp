@@ -28,6 +28,8 @@ XCAPS bpc lpc vcm 0 issel_biquad_caps
 VC1 bpc vcms dc 0 ac 0
 VC2 lpc vcms dc 0 ac 0
 
+.include benches/floating_wells.inc
+
 .control
 save all
 
@@ -42,6 +44,9 @@ dc vin 0 0.15 0.01
 write dc_pos.raw v(inp) i(vout)
 destroy all
 reset
+foreach device $wells
+  altermod $device rbodymod=0
+end
 
 * transconductance, divider and input capacitance at the centre frequency
 alter vin acmag=1

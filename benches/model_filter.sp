@@ -21,6 +21,8 @@ CL out 0 2p
 * KLU, as in the ac bench
 .option klu
 
+.include benches/floating_wells.inc
+
 .control
 save v(out) v(in) v(xdut.bp1) v(xdut.bp2)
 op

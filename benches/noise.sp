@@ -19,6 +19,8 @@ RIN ins in 10k
 XDUT vdd 0 iref in vcm 0 0 0 vdd out issel_core
 CL out 0 2p
 
+.include benches/floating_wells.inc
+
 .control
 noise v(out) vin lin 121 10 70 1
 setplot noise2

@@ -26,6 +26,8 @@ CL out 0 4p
 * pseudo-resistor probe, idle except in its own run
 IPR 0 xdut.fgp dc 0 ac 0
 
+.include benches/floating_wells.inc
+
 .control
 save all
 op

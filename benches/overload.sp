@@ -22,12 +22,17 @@ RIN ins in 10k
 XDUT vdd 0 iref in vcm vdd vdd vdd vdd out issel_core
 CL out 0 2p
 
+.include benches/floating_wells.inc
+
 .control
 save v(out) v(in)
 tran 20u 2.5 0 100u
 write overload.raw v(out) v(in)
 alterparam overload=0
 reset
+foreach device $wells
+  altermod $device rbodymod=0
+end
 tran 20u 2.5 0 100u
 write overload_ref.raw v(out) v(in)
 .endc

@@ -35,6 +35,8 @@ CL out 0 2p
 * the logic switches under gear: with trapezoidal steps the EN0 flop of issel_ctrl
 * failed to load, which tighter reltol and gear both cure
 .option method=gear
+.include benches/floating_wells.inc
+
 .control
 save i(vsup) v(sup)
 tran 100n 10m 0 1u

@@ -41,6 +41,8 @@ CO3 out3 0 1
 
 * the gates start from the operating point and walk with the midpoints' and
 * gates' own dynamics; 20 s lets the largest swing settle
+.include benches/floating_wells.inc
+
 .control
 save v(inp1) v(inp2) v(inp3) v(xin.fgp) v(xbp.fgp) v(xout.fgp)
 tran 400u 20 0 400u

@@ -48,6 +48,8 @@ II4 0 b4 dc 0 ac 0
 VI5 out b5 dc 0 ac 0
 II5 0 b5 dc 0 ac 0
 
+.include benches/floating_wells.inc
+
 .control
 op
 * an output far off VCM means a false operating point, not an offset

@@ -39,6 +39,8 @@ CL out 0 2p
 * EN0 flop of issel_ctrl failed to load, and with gear alone the flops of the
 * fast corner lost their state on every third clock edge after a 50 ms reset
 .option method=gear reltol=1e-4
+.include benches/floating_wells.inc
+
 .control
 save v(out) v(in) v(xdut.en0) v(vdd)
 tran 20u 1.5 0 100u uic

@@ -21,6 +21,8 @@ RIN ins in 10k
 XDUT vdd 0 iref in vcm 0 0 0 vdd out issel_core
 CL out 0 2p
 
+.include benches/floating_wells.inc
+
 .control
 save v(out) v(in)
 tran 10u 0.35 0 20u

@@ -39,6 +39,8 @@ CL out 0 2p
 * the logic switches under gear: with trapezoidal steps the EN0 flop of issel_ctrl
 * failed to load, which tighter reltol and gear both cure
 .option method=gear
+.include benches/floating_wells.inc
+
 .control
 save v(out) v(in) v(xdut.en0) v(xdut.en1) v(xdut.en2)
 tran 20u 0.3 0 50u

@@ -122,9 +122,19 @@ def _body(deck):
     return lines[0], "".join(lines[1:])
 
 
-def _write_deck(folder, name, source, includes):
+def _inline(body, root):
+    # the project's own control includes are inlined with $ROOT filled in,
+    # as signoff does for its decks, since this deck runs in another folder
+    def expand(match):
+        return (root / match.group(1)).read_text()
+
+    body = re.sub(r"^\.include (benches/\S+\.inc)\s*$", expand, body, flags=re.MULTILINE)
+    return body.replace("$ROOT", str(root))
+
+
+def _write_deck(folder, name, source, includes, root):
     title, body = _body(source)
-    text = title + "".join(f".include {path}\n" for path in includes) + body
+    text = title + "".join(f".include {path}\n" for path in includes) + _inline(body, root)
     (folder / name).write_text(text)
 
 
@@ -175,18 +185,18 @@ def bench(folder, root, header, netlist, pdk_root):
         (run / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
         (run / "dut.spice").write_text("\n".join(instances) + "\n")
         _write_deck(run, "cells.sp", root / "benches/model_cells.sp",
-                    [header, netlist, root / "spice/issel_biquad_caps.spice"])
+                    [header, netlist, root / "spice/issel_biquad_caps.spice"], root)
         found = figures(_ngspice(run, "cells.sp"))
         parts[kind] = transconductor(found, _sweep(run), len(instances))
     (folder / "model_card.spice").write_text(model_card(parts, found))
 
     # the transistor filter
     levels = [root / level for level in LEVELS] + [Path(pdk_root) / CELL_LIBRARY]
-    _write_deck(folder, "filter.sp", root / "benches/model_filter.sp", [header, netlist] + levels)
+    _write_deck(folder, "filter.sp", root / "benches/model_filter.sp", [header, netlist] + levels, root)
     _ngspice(folder, "filter.sp")
 
     # the model, from the card just written
-    _write_deck(folder, "model.sp", root / "benches/model_ac.sp", ["model_card.spice"])
+    _write_deck(folder, "model.sp", root / "benches/model_ac.sp", ["model_card.spice"], root)
     text = (folder / "model.sp").read_text().replace(".control\n", f".control\npre_osdi {osdi}\n", 1)
     (folder / "model.sp").write_text(text)
     _ngspice(folder, "model.sp")
