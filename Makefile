@@ -51,8 +51,11 @@ clean:
 # records outside CI, at the typical corner
 .PHONY: overload longtone longthd resetlong tran-timing crossings headroom
 
+# 100 mV at code 11 for 1 s, then the 5 mV tone's recovery, at every corner
 overload: all
-	$(SIGNOFF) sim runs/long.toml overload --corner tt --samples 0
+	@status=0; for corner in tt slow fast; do \
+		$(SIGNOFF) sim runs/long.toml overload --corner $$corner --samples 0 --out build/overload/$$corner || status=1; \
+	done; exit $$status
 
 longthd: all
 	$(SIGNOFF) sim runs/long.toml longthd --corner tt --samples 0
@@ -89,8 +92,12 @@ tran-timing: all build/tran_clock.sp
 
 # 200 fixed-seed mismatch samples of the whole filter's ac bench at slow and 1.35 V
 .PHONY: mismatch200
+# each gain row's mean and sigma, against its window at 3.3 sigma, follow the run
 mismatch200: all
-	$(SIGNOFF) sim $(CONFIG) ac --corner slow --samples 200 --out build/mismatch200
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) ac --corner slow --samples 200 --out build/mismatch200 || status=$$?; \
+	$(PYTHON) -m measure.steps build/mismatch200/spec/values.csv --samples 200 || status=1; \
+	exit $$status
 
 # short benches at the crossings of runs/crossings.toml, each run in its own folder
 CROSSINGS := slow_cold fast_hot_low_supply fast_high_passives slow_low_passives

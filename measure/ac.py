@@ -29,7 +29,7 @@ def measure(folder):
 
 
 def main():
-    run("measure.ac", measure)
+    run("measure.ac", measure, count_fallbacks=True)
 
 
 if __name__ == "__main__":

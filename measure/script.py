@@ -13,17 +13,25 @@ def signoff_dir():
     return Path(folder)
 
 
-def check_operating_point(folder):
-    # ngspice falls back to a short transient when gmin and source stepping
-    # fail, and keeps whatever that transient reached as the operating point
+def _log_text(folder):
     log = folder / "run.log"
     if not log.is_file():
         raise MeasureError(f"{log} is missing")
-    text = log.read_text(errors="replace")
-    if "Transient op started" in text:
-        raise MeasureError("the operating point did not converge (transient op fallback)")
+    return log.read_text(errors="replace")
+
+
+def operating_point_fallbacks(folder):
+    # ngspice falls back to a short transient when gmin and source stepping
+    # fail, and keeps whatever that transient reached as the operating point
+    text = _log_text(folder)
     if "Simulation interrupted" in text or "no convergence" in text.lower():
         raise MeasureError("the simulation did not converge")
+    return text.count("Transient op started")
+
+
+def check_operating_point(folder):
+    if operating_point_fallbacks(folder):
+        raise MeasureError("the operating point did not converge (transient op fallback)")
 
 
 def report(name, compute):
@@ -42,9 +50,14 @@ def report(name, compute):
         print(f"{key} = {value:.6g}")
 
 
-def run(name, measure):
+def run(name, measure, count_fallbacks=False):
+    # a bench that counts its fallbacks prints them as op_fallbacks for a row
+    # to hold at zero, and every other bench fails on the first one
     def compute():
         folder = signoff_dir()
+        if count_fallbacks:
+            fallbacks = operating_point_fallbacks(folder)
+            return list(measure(folder)) + [("op_fallbacks", fallbacks)]
         check_operating_point(folder)
         return measure(folder)
 

@@ -1,9 +1,5 @@
-"""Prints the PMOS of an expanded ngspice listing whose body is not the supply.
-
-The decks switch the kit's body-resistor network off on these devices
-(datasheet, simulation settings). The output is read by ngspice through
-backquotes, so it is one line of device names, and nothing on failure.
-"""
+# ngspice reads the output through backquotes (benches/floating_wells.inc),
+# so it is one line of device names, and nothing at all on a failure
 import sys
 
 

@@ -25,7 +25,8 @@ TRAN_REJECT_GAIN_DB = -35.0
 TAU = 0.1
 
 FIGURES = {
-    "ac": {"fc_hz", "flow_hz", "fhigh_hz", "peak_00_db", "gain_00_db", "step_01_db", "step_10_db", "step_11_db"},
+    "ac": {"fc_hz", "flow_hz", "fhigh_hz", "peak_00_db", "gain_00_db", "step_01_db", "step_10_db", "step_11_db",
+           "op_fallbacks"},
     "thd": {"thd_db", "fund_mv"},
     "tran": {"gain_db", "reject_db"},
     "startup": {"settle_ms", "final_gain_db"},
@@ -52,6 +53,16 @@ def band_pass(frequency, step_db, centre_hz):
     return 10 ** ((FLAT_DB + step_db) / 20) * ((s * w0 / Q) / (s ** 2 + s * w0 / Q + w0 ** 2)) ** 2
 
 
+def tran_enables(time, en0_falls_s=None, en1=0.0):
+    # code 01 loads at 0.19 ms, the fourth clock edge
+    en0 = np.where(time >= 0.19e-3, 1.5, 0.0)
+    if en0_falls_s is not None:
+        en0[time >= en0_falls_s] = 0.0
+    vdd = np.full(time.size, 1.5)
+    return {"v(xdut.en0)": en0, "v(xdut.en1)": np.full(time.size, en1), "v(xdut.en2)": np.zeros(time.size),
+            "v(vdd)": vdd}
+
+
 @pytest.fixture(scope="module")
 def signoff(tmp_path_factory):
     folder = tmp_path_factory.mktemp("signoff")
@@ -71,7 +82,7 @@ def signoff(tmp_path_factory):
     inp = 0.1 * sine(SIGNAL_HZ, time) + 0.05 * sine(1000, time)
     out = (10 ** (TRAN_GAIN_DB / 20) * 0.1 * sine(SIGNAL_HZ, time, -0.4)
            + 10 ** (TRAN_REJECT_GAIN_DB / 20) * 0.05 * sine(1000, time, 2.0))
-    write(folder / "tran.raw", "time", time, {"v(out)": out, "v(in)": inp})
+    write(folder / "tran.raw", "time", time, {"v(out)": out, "v(in)": inp, **tran_enables(time)})
 
     time = uneven_time(1.5, 1 / SIGNAL_HZ / 100, seed=23)
     inp = 0.2 * sine(SIGNAL_HZ, time)
@@ -148,6 +159,50 @@ def test_tran(signoff):
     assert found["reject_db"] == pytest.approx(TRAN_GAIN_DB - TRAN_REJECT_GAIN_DB, abs=0.1)
 
 
+@pytest.mark.parametrize("enables", [
+    {"en0_falls_s": 0.0},
+    {"en0_falls_s": 0.2},
+    {"en0_falls_s": 0.2999},
+    {"en1": 1.5},
+    {"en1": 0.5},
+])
+def test_tran_code_lost(tmp_path, enables):
+    # the record of test_tran, with code 01 never loaded, lost part way or
+    # another enable high
+    shutil.copy(LOGS / "converged.log", tmp_path / "run.log")
+    time = uneven_time(0.3, 1 / 1000 / 40, seed=22)
+    inp = 0.1 * sine(SIGNAL_HZ, time) + 0.05 * sine(1000, time)
+    out = 10 ** (TRAN_GAIN_DB / 20) * 0.1 * sine(SIGNAL_HZ, time, -0.4)
+    write(tmp_path / "tran.raw", "time", time, {"v(out)": out, "v(in)": inp, **tran_enables(time, **enables)})
+    result = run("tran", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout.strip() == ""
+    assert "code 01 did not load or did not hold" in result.stderr
+
+
+def test_tran_code_at_low_supply(tmp_path):
+    # levels are read against VDD, so EN0 at 1.35 V is high at 1.35 V
+    shutil.copy(LOGS / "converged.log", tmp_path / "run.log")
+    time = uneven_time(0.3, 1 / 1000 / 40, seed=22)
+    inp = 0.1 * sine(SIGNAL_HZ, time) + 0.05 * sine(1000, time)
+    out = 10 ** (TRAN_GAIN_DB / 20) * 0.1 * sine(SIGNAL_HZ, time, -0.4)
+    enables = tran_enables(time)
+    enables["v(xdut.en0)"] *= 1.35 / 1.5
+    enables["v(vdd)"] *= 1.35 / 1.5
+    write(tmp_path / "tran.raw", "time", time, {"v(out)": out, "v(in)": inp, **enables})
+    assert figures("tran", tmp_path)["gain_db"] == pytest.approx(TRAN_GAIN_DB, abs=0.05)
+
+
+def test_tran_enable_missing(tmp_path, signoff):
+    shutil.copy(LOGS / "converged.log", tmp_path / "run.log")
+    time = uneven_time(0.3, 1 / 1000 / 40, seed=22)
+    inp = 0.1 * sine(SIGNAL_HZ, time)
+    write(tmp_path / "tran.raw", "time", time, {"v(out)": inp, "v(in)": inp})
+    result = run("tran", tmp_path)
+    assert result.returncode != 0
+    assert "v(xdut.en0)" in result.stderr
+
+
 def test_startup(signoff):
     found = figures("startup", signoff)
     expected = TAU * np.log(1 / (1 - 10 ** (-1 / 20)))
@@ -204,8 +259,13 @@ def test_signoff_dir_unset(script):
     assert "SIGNOFF_DIR" in result.stderr
 
 
-@pytest.mark.parametrize("log, expected", [("fallback.log", "operating point"), (None, "run.log")])
-@pytest.mark.parametrize("script", FIGURES)
+# the ac bench counts its fallbacks instead (test_ac_fallbacks_counted)
+@pytest.mark.parametrize("script, log, expected", [
+    (script, log, expected)
+    for script in FIGURES
+    for log, expected in (("fallback.log", "operating point"), (None, "run.log"))
+    if not (script == "ac" and log)
+])
 def test_log_fallback_or_missing(tmp_path, signoff, script, log, expected):
     for name in FILES[script]:
         shutil.copy(signoff / name, tmp_path / name)
@@ -216,3 +276,19 @@ def test_log_fallback_or_missing(tmp_path, signoff, script, log, expected):
     assert result.returncode != 0
     assert result.stdout.strip() == ""
     assert expected in result.stderr
+
+
+@pytest.mark.parametrize("repeat", [1, 3])
+def test_ac_fallbacks_counted(tmp_path, signoff, repeat):
+    for name in FILES["ac"]:
+        shutil.copy(signoff / name, tmp_path / name)
+    text = (LOGS / "fallback.log").read_text()
+    (tmp_path / "run.log").write_text(text * repeat)
+
+    found = figures("ac", tmp_path)
+    assert found["op_fallbacks"] == repeat
+    assert found["fc_hz"] == pytest.approx(figures("ac", signoff)["fc_hz"])
+
+
+def test_ac_no_fallback(signoff):
+    assert figures("ac", signoff)["op_fallbacks"] == 0
