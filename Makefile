@@ -21,12 +21,17 @@ include mk/model.mk
 include mk/verif.mk
 include mk/flow.mk
 
-# typical-corner benches and their table
-# a bench that misses or fails is listed at the end and does not stop the others
+# typical-corner benches and their tables, one per core at a time, each in
+# build/tt/BENCH; a bench that misses or fails is listed at the end and does
+# not stop the others
 tt: all
-	@failed=""; \
+	@rm -f build/tt/*.failed build/tt/*.log; mkdir -p build/tt; \
+	printf '%s\n' $(BENCHES) | xargs -P "$$(nproc)" -I BENCH sh -c \
+		'$(SIGNOFF) sim $(CONFIG) BENCH --corner tt --samples 0 --out build/tt/BENCH > build/tt/BENCH.log 2>&1 \
+			|| touch build/tt/BENCH.failed; cat build/tt/BENCH.log'; \
+	failed=""; \
 	for bench in $(BENCHES); do \
-		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 || failed="$$failed $$bench"; \
+		if [ -e build/tt/$$bench.failed ] || [ ! -s build/tt/$$bench.log ]; then failed="$$failed $$bench"; fi; \
 	done; \
 	if [ -n "$$failed" ]; then \
 		echo "missed or failed at tt:$$failed"; \
@@ -40,10 +45,14 @@ signoff: all
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/issel_ota.toml
 
-# what CI runs
-check: all test signoff
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+# what CI runs, with the CPU time of each configuration
+check: all test
+	@status=0; \
+	.ci/cputime "signoff run $(CONFIG)" $(SIGNOFF) run $(CONFIG) || status=1; \
+	.ci/cputime "signoff run signoff/issel_ota.toml" $(SIGNOFF) run signoff/issel_ota.toml || status=1; \
+	echo "open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -19,7 +19,8 @@ CIREF iref 0 0.2p
 VIN ins vcms dc 0
 RIN ins in 10k
 
-* pins through 1 kohm with 5 ns edges, code 01, 32.768 kHz clock for the whole run
+* pins through 1 kohm with 5 ns edges, code 01, 32.768 kHz clock for the whole run;
+* code 01 loads on the fourth rising edge, at 132 us
 VS1 s1d 0 {vdd}
 VS2 s2d 0 0
 VRST rstd 0 PWL(0 0 20u 0 20.005u {vdd})
@@ -32,17 +33,33 @@ RCLK clkd clk 1k
 XDUT vdd 0 iref in vcm s1 s2 clk rst_n out issel
 CL out 0 2p
 
-* the logic switches under gear: with trapezoidal steps the EN0 flop of issel_ctrl
-* failed to load, which tighter reltol and gear both cure
-.option method=gear
+* the logic keeps its code under gear and a reltol of 1e-4: with trapezoidal
+* steps the EN0 flop of issel_ctrl failed to load, and with gear alone the
+* fast corner lost code 01 within the record
+.option method=gear reltol=1e-4
 .include benches/floating_wells.inc
 
 .control
-save i(vsup) v(sup)
-tran 100n 10m 0 1u
+save i(vsup) v(sup) v(vdd) v(xdut.en0) v(xdut.en1) v(xdut.en2)
+tran 100n 1.3m 0 1u
+
+* 33 whole clock periods from the ninth rising edge
+let period = 30.518u
+let start = 40u + 8 * period
+let stop = start + 33 * period
 let supply = -v(sup) * i(vsup)
-meas tran supply_mean avg supply from=1m to=10m
+meas tran supply_mean avg supply from=$&start to=$&stop
 let power_uw = 1e6 * supply_mean
+
+* code 01 loaded before the window and held to the end of the run
+meas tran en0_low min v(xdut.en0) from=$&start to=1.3m
+meas tran en1_high max v(xdut.en1) from=$&start to=1.3m
+meas tran en2_high max v(xdut.en2) from=$&start to=1.3m
+meas tran vdd_end find v(vdd) at=1.3m
+if (en0_low < 0.5 * vdd_end) | (en1_high > 0.5 * vdd_end) | (en2_high > 0.5 * vdd_end)
+  echo "ERROR: code 01 did not load or did not hold (EN0 low $&en0_low, EN1 high $&en1_high, EN2 high $&en2_high)"
+  quit 1
+end
 echo "power_uw = $&power_uw"
 .endc
 .end

@@ -42,9 +42,8 @@ CL out 0 2p
 .include benches/floating_wells.inc
 
 .control
-save v(out) v(in) v(xdut.en0) v(vdd)
+save v(out) v(in) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(vdd)
 tran 20u 1.5 0 100u uic
-meas tran en0_end find v(xdut.en0) at=1.5
-write startup.raw v(out) v(in) v(xdut.en0) v(vdd)
+write startup.raw v(out) v(in) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(vdd)
 .endc
 .end

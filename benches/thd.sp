@@ -25,7 +25,7 @@ CL out 0 2p
 
 .control
 save v(out) v(in)
-tran 10u 0.35 0 20u
+tran 100u 0.35 0 100u
 write thd.raw v(out)
 .endc
 .end

@@ -654,6 +654,39 @@ Changes from the plan
        reset released the pseudo-resistor gates before VPR had settled
        (see the failure notes).
 
+Simulation settings
+-------------------
+
+Every transistor deck of the project includes ``benches/floating_wells.inc``
+before its control block. It lists the expanded netlist and switches the
+kit's body-resistor network off (``altermod ... rbodymod=0``) on every PMOS
+whose body is not the supply node: the pseudo-resistors, their well and gate
+reset switches, the gate followers and the cascodes whose wells sit on
+their sources. The kit's FET models carry rbodymod = 1, a network of about
+50 ohm from the body terminal to the device's inner body nodes. Around a
+floating well that network forms a cluster of nodes tied by 0.02 S with
+about 1e-16 S to the rest of the circuit, which the LU factorisation loses
+below a gmin of about 1e-15 S. With it, every operating point started
+singular and reached its point only by true gmin stepping, and four of 30
+ac samples at slow and 1.35 V stalled near 1e-15 S and ended on the
+transient op. The network carries no current worth a microvolt at these
+currents, so switching it off changes no figure but the solver's error:
+the ac bench at typical reads the same fc (26.404 Hz) and steps within
+0.002 dB, every floating gate sits within 4 uV of its input where the
+solver left 0.2 to 0.57 mV before (fg_offset_mv 0.0017, 0.0039 and 0.0003
+mV at typical, slow and fast, ota bench, extracted), and all 30 slow
+samples of the ac bench converge by dynamic gmin stepping. A ``reset``
+reloads the models, so a deck that resets applies the setting again. A
+user's own deck must do the same, for example with the include above and
+``$ROOT`` replaced by the project's folder.
+
+A transient that runs issel_ctrl keeps its code only under gear
+integration with a reltol of 1e-4 around the clock edges: with gear alone
+and the default reltol, every flop of issel_ctrl fell to 0 on a falling
+clock edge at the fast corner, and with trapezoidal steps the code never
+loaded. The tran, power and startup benches use these settings and fail a
+run whose code did not load or did not hold to the end.
+
 Records outside CI
 ------------------
 

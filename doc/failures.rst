@@ -282,6 +282,24 @@ millivolt. That sample's every step is the highest of the 86, and its code
 the others. Over the 86 samples the code 11 step has a mean of 18.03 dB
 and a standard deviation of 0.13 dB (clean-clone run).
 
+Singular wells of the kit's body network
+----------------------------------------
+
+The cause of those fallbacks, and of the singular matrix that every
+operating point of the filter started with, is the kit's body-resistor
+network (rbodymod = 1). Its 50 ohm resistors tie each floating
+pseudo-resistor well and the inner body nodes of the devices on it into a
+cluster with about 1e-16 S to the rest of the circuit, which the LU
+factorisation loses below a gmin of about 1e-15 S. Every deck now switches
+the network off on each PMOS whose body is not the supply
+(benches/floating_wells.inc, datasheet section on simulation settings).
+The 30 ac samples at slow and 1.35 V then all converge by dynamic gmin
+stepping, samples 6, 15, 24 and 28 included, and the floating gates sit
+within 4 uV of their inputs where the solver had left 0.2 to 0.57 mV.
+``altermod pmos rbodymod=0`` changes nothing, since each kit device carries
+its own copy of its model, and a ``reset`` reloads the models, so the ac
+bench steps its code pins with ``alter`` instead.
+
 THD at the fast corner below 1.8 V
 ----------------------------------
 The thd bench at the fast corner's process and temperature (ff, 70 C)
