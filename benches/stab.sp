@@ -1,4 +1,4 @@
-* loop gains of both biquads and the gain stage by double injection
+* loop gains of both biquads, the gain stage and the bias replicas by double injection
 .include spice/issel_biquad_caps.spice
 
 * supplies and references
@@ -48,7 +48,26 @@ II4 0 b4 dc 0 ac 0
 VI5 out b5 dc 0 ac 0
 II5 0 b5 dc 0 ac 0
 
+* replica loops of issel_bias (RD to RG through XPF, RD2 to RG2 through XPF2);
+* the probes close them again in the run's copy of the cell, whose follower
+* gates sit on RDF and RDF2
+VI6 xbias.rd xbias.rdf dc 0 ac 0
+II6 0 xbias.rdf dc 0 ac 0
+VI7 xbias.rd2 xbias.rdf2 dc 0 ac 0
+II7 0 xbias.rdf2 dc 0 ac 0
+
 .include benches/floating_wells.inc
+
+* the loops open only in a copy of issel_bias made from this run's netlist, so
+* this block writes a copy of the deck (run.sp, as signoff names it) with that
+* cell in place and runs it; the block below runs in the copy alone and quits
+* there. The script runs under shell because backquotes drop PYTHONPATH
+.control
+shell PYTHONPATH=$ROOT python3 -m measure.stab open run.sp stab_open.sp
+source stab_open.sp
+echo "ERROR: the copy of the deck with the replica loops open did not run"
+quit 1
+.endc
 
 .control
 op
@@ -135,5 +154,36 @@ let vb = v(b5)
 let ivi = i(vi5)
 write stab_load_i.raw va vb ivi
 alter ii5 acmag=0
+
+alter vi6 acmag=1
+ac dec 20 0.01 100k
+let va = v(xbias.rd)
+let vb = v(xbias.rdf)
+let ivi = i(vi6)
+write stab_vpr_v.raw va vb ivi
+alter vi6 acmag=0
+alter ii6 acmag=1
+ac dec 20 0.01 100k
+let va = v(xbias.rd)
+let vb = v(xbias.rdf)
+let ivi = i(vi6)
+write stab_vpr_i.raw va vb ivi
+alter ii6 acmag=0
+
+alter vi7 acmag=1
+ac dec 20 0.01 100k
+let va = v(xbias.rd2)
+let vb = v(xbias.rdf2)
+let ivi = i(vi7)
+write stab_vpr2_v.raw va vb ivi
+alter vi7 acmag=0
+alter ii7 acmag=1
+ac dec 20 0.01 100k
+let va = v(xbias.rd2)
+let vb = v(xbias.rdf2)
+let ivi = i(vi7)
+write stab_vpr2_i.raw va vb ivi
+alter ii7 acmag=0
+quit
 .endc
 .end

@@ -42,11 +42,11 @@ CL out 0 2p
 .include benches/floating_wells.inc
 
 .control
-save v(out) v(in) v(xdut.en0) v(xdut.en1) v(xdut.en2)
+save v(out) v(in) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(vdd)
 tran 20u 0.3 0 50u
 meas tran en0_end find v(xdut.en0) at=0.3
 meas tran en1_end find v(xdut.en1) at=0.3
 meas tran en2_end find v(xdut.en2) at=0.3
-write tran.raw v(out) v(in)
+write tran.raw v(out) v(in) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(vdd)
 .endc
 .end

@@ -13,12 +13,12 @@ sys.path.insert(0, str(ROOT))
 
 from measure.raw import read  # noqa: E402
 
-RUNS = ROOT / "build" / "signoff"
+RUNS = ROOT / "build" / "tt"
 CODES = ("00", "01", "10", "11")
 
 
 def run_folder(bench):
-    folder = RUNS / f"issel.sim.{bench}" / "spec" / bench / "tt"
+    folder = RUNS / bench / "spec" / bench / "tt"
     if not folder.is_dir():
         raise SystemExit(f"{folder} is missing; run make tt first")
     return folder

@@ -63,6 +63,15 @@ def tran_enables(time, en0_falls_s=None, en1=0.0):
             "v(vdd)": vdd}
 
 
+def startup_enables(time, loads_s=0.0502, en0_falls_s=None, en1=0.0):
+    # the burst after the 50 ms reset loads code 01 on its fourth edge
+    en0 = np.zeros(time.size) if loads_s is None else np.where(time >= loads_s, 1.5, 0.0)
+    if en0_falls_s is not None:
+        en0[time >= en0_falls_s] = 0.0
+    return {"v(xdut.en0)": en0, "v(xdut.en1)": np.full(time.size, en1), "v(xdut.en2)": np.zeros(time.size),
+            "v(vdd)": np.full(time.size, 1.5)}
+
+
 @pytest.fixture(scope="module")
 def signoff(tmp_path_factory):
     folder = tmp_path_factory.mktemp("signoff")
@@ -87,9 +96,7 @@ def signoff(tmp_path_factory):
     time = uneven_time(1.5, 1 / SIGNAL_HZ / 100, seed=23)
     inp = 0.2 * sine(SIGNAL_HZ, time)
     out = 10 * (1 - np.exp(-time / TAU)) * 0.2 * sine(SIGNAL_HZ, time, -0.6)
-    high = np.full(time.size, 1.5)
-    write(folder / "startup.raw", "time", time,
-          {"v(out)": out, "v(in)": inp, "v(xdut.en0)": high, "v(vdd)": high})
+    write(folder / "startup.raw", "time", time, {"v(out)": out, "v(in)": inp, **startup_enables(time)})
 
     time = uneven_time(0.35, 1 / 30 / 150, seed=24)
     for code, (fundamental, second) in HEADROOM.items():
@@ -210,17 +217,24 @@ def test_startup(signoff):
     assert found["final_gain_db"] == pytest.approx(20.0, abs=0.05)
 
 
-def test_startup_without_code(signoff, tmp_path):
-    # the same record with EN0 left low: the run never loaded code 01
+@pytest.mark.parametrize("enables", [
+    {"loads_s": None},
+    {"en0_falls_s": 0.9},
+    {"en1": 1.5},
+    {"stop_s": 0.05},
+], ids=["never_loads", "en0_drops", "en1_high", "ends_before_load"])
+def test_startup_without_code(tmp_path, enables):
+    # the signoff fixture's record, with code 01 never loaded, lost or cut short
     shutil.copy(LOGS / "converged.log", tmp_path / "run.log")
-    time = uneven_time(1.5, 1 / SIGNAL_HZ / 100, seed=23)
+    time = uneven_time(enables.pop("stop_s", 1.5), 1 / SIGNAL_HZ / 100, seed=23)
     inp = 0.2 * sine(SIGNAL_HZ, time)
     out = 10 * (1 - np.exp(-time / TAU)) * 0.2 * sine(SIGNAL_HZ, time, -0.6)
     write(tmp_path / "startup.raw", "time", time,
-          {"v(out)": out, "v(in)": inp, "v(xdut.en0)": np.zeros(time.size), "v(vdd)": np.full(time.size, 1.5)})
+          {"v(out)": out, "v(in)": inp, **startup_enables(time, **enables)})
     result = run("startup", tmp_path)
     assert result.returncode != 0
-    assert "code 01 did not load" in result.stdout + result.stderr
+    assert result.stdout == ""
+    assert "code has loaded" in result.stderr or "code 01 did not load" in result.stderr
 
 
 def test_noise(signoff):

@@ -100,7 +100,7 @@ make tt      # main job: every bench at the typical corner, with its table
 make check   # the tests as CI runs them: pytest, signoff run, open items
 ```
 
-`make tt` leaves each bench's table in `build/signoff/issel.sim.BENCH/spec/`.
+`make tt` runs the benches in parallel, one a core, and leaves each bench's table in `build/tt/BENCH/spec/` and its log in `build/tt/BENCH.log`.
 `.ci/run` is the CI entry; it installs what is missing and runs `make check`.
 Longer records that CI does not run are make targets, each recorded in the
 datasheet: `overload`, `longtone`, `longthd`, `resetlong`, `headroom`,
