@@ -56,6 +56,10 @@ II6 0 xbias.rdf dc 0 ac 0
 VI7 xbias.rd2 xbias.rdf2 dc 0 ac 0
 II7 0 xbias.rdf2 dc 0 ac 0
 
+* KLU solves the operating point that every ac run repeats several times
+* faster than the sparse solver at the fast corner
+.option klu
+
 .include benches/floating_wells.inc
 
 * the loops open only in a copy of issel_bias made from this run's netlist, so
