@@ -1,6 +1,7 @@
 import numpy as np
 
 from measure.raw import MeasureError, read
+from measure.code import CODE_01, check_code
 from measure.script import run
 from measure.tones import fit, last_periods
 
@@ -8,33 +9,13 @@ SIGNAL_HZ = 26.5
 REJECT_HZ = 1000.0
 PERIODS = 2
 
-# code 01 (S1 high, S2 low) sets EN0 alone; the eighth clock cycle ends at 0.35 ms
-CODE = {"v(xdut.en0)": True, "v(xdut.en1)": False, "v(xdut.en2)": False}
+# the eighth clock cycle ends at 0.35 ms
 LOADED_S = 0.5e-3
-HIGH = 0.8
-LOW = 0.2
-
-
-def check_code(time, enables, vdd):
-    # every flop must hold its level from the load to the end of the record,
-    # since a flop that drops part way leaves the gain of the wrong code
-    after = time >= LOADED_S
-    if np.count_nonzero(after) < 2:
-        raise MeasureError(f"the record ends before {LOADED_S * 1e3:g} ms, when the code has loaded")
-    for (name, high), level in zip(CODE.items(), enables):
-        share = level[after] / vdd[after]
-        wrong = share < HIGH if high else share > LOW
-        if np.any(wrong):
-            first = np.nonzero(wrong)[0][0]
-            state = "low" if high else "high"
-            raise MeasureError(
-                f"{name} is {state} ({level[after][first]:.3g} V with VDD at {vdd[after][first]:.3g} V) "
-                f"at {time[after][first]:.4g} s: code 01 did not load or did not hold")
 
 
 def measure(folder):
-    time, (out, inp, *enables, vdd) = read(folder / "tran.raw", ["v(out)", "v(in)", *CODE, "v(vdd)"])
-    check_code(time, enables, vdd)
+    time, (out, inp, *enables, vdd) = read(folder / "tran.raw", ["v(out)", "v(in)", *CODE_01, "v(vdd)"])
+    check_code(time, enables, vdd, LOADED_S)
 
     start, stop = last_periods(time, SIGNAL_HZ, PERIODS)
     tones = [SIGNAL_HZ, REJECT_HZ]
