@@ -40,7 +40,10 @@ CO3 out3 0 1
 .option method=gear
 
 * the gates start from the operating point and walk with the midpoints' and
-* gates' own dynamics; 20 s lets the largest swing settle
+* gates' own dynamics; 20 s settles the largest swing (OUT), while the gates
+* under the two smaller swings still move by up to 0.2 mV/s. A trial-level
+* hold on the gate alone does not shorten this, because the midpoint well MP
+* and the pair's gate GP settle in seconds and both shift the gate's level
 .include benches/floating_wells.inc
 
 .control

@@ -37,13 +37,15 @@ CL out 0 2p
 
 * the logic switches under gear and a reltol of 1e-4: with trapezoidal steps the
 * EN0 flop of issel_ctrl failed to load, and with gear alone the flops of the
-* fast corner lost their state on every third clock edge after a 50 ms reset
+* fast corner lost their state on every third clock edge after a 50 ms reset.
+* The burst is resolved by the clock source's own breakpoints, so the step cap
+* only serves the tone and is 400 us (94 points a period)
 .option method=gear reltol=1e-4
 .include benches/floating_wells.inc
 
 .control
 save v(out) v(in) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(vdd)
-tran 20u 1.5 0 100u uic
+tran 20u 1.5 0 400u uic
 write startup.raw v(out) v(in) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(vdd)
 .endc
 .end

@@ -78,6 +78,23 @@ def test_prwalk_missing_file_fails(tmp_path):
         prwalk.measure(tmp_path)
 
 
+def test_prwalk_truncated_record_fails(tmp_path):
+    walk_record(tmp_path, (1.0, 1.0, 1.0))
+    record = tmp_path / "prwalk.raw"
+    record.write_bytes(record.read_bytes()[: record.stat().st_size // 2])
+    with pytest.raises(MeasureError):
+        prwalk.measure(tmp_path)
+
+
+def test_prwalk_missing_gate_fails(tmp_path):
+    time = uneven_time(20.0, 1 / 30 / 40, seed=6)
+    vectors = {f"v(inp{k + 1})": 0.45 + 0.1 * sine(30, time) for k in range(3)}
+    vectors.update({"v(xin.fgp)": 0.45 + 0 * time, "v(xbp.fgp)": 0.45 + 0 * time})
+    write(tmp_path / "prwalk.raw", "time", time, vectors)
+    with pytest.raises(MeasureError, match="xout"):
+        prwalk.measure(tmp_path)
+
+
 def reset_record(folder, offset_mv, stop):
     time = uneven_time(stop, 2e-4, seed=5)
     vcm = np.full(time.size, 0.45)
