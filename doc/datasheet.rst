@@ -208,8 +208,12 @@ signoff/issel.toml prwalk --samples 0``):
 
 Row fg_rectify_mv takes the largest of the three, at most 10 mV. Between
 the windows ending 5 s before the end and at the end, the walk moves at
-most 1.07, 0.52 and 0.21 mV at typical, slow and fast (walk_last_5s_mv),
-so the records have settled to within that. The 30 samples at slow of row fg_rectify_mc are given in the
+most 1.07, 0.52 and 0.21 mV at typical, slow and fast (walk_last_5s_mv).
+The two smaller swings have not settled at 20 s: a 40 s free-running
+record at typical (extracted, run by hand from the bench's deck) ends at
+-0.68 mV for IN and +1.17 mV for the band-pass node, both still rising by
+0.02 to 0.03 mV/s, and at +3.38 mV for OUT, settled. The OUT swing, which
+sets the row, is settled within 0.1 mV at 20 s. The 30 samples at slow of row fg_rectify_mc are given in the
 README. The first cut's fixed-gate pair walked 186 mV within 1 s at 300 mV,
 where the input's p+ junction in the midpoint well conducts on every peak,
 and the whole filter under the thd tone walked biquad 1's input floating
@@ -400,12 +404,51 @@ from the noise run of ``make tt`` (extracted).
 Stability
 ---------
 
-The stab bench opens five loops by double injection: the gm2 loop and the
-two-integrator loop of each biquad, and the two load OTAs of the gain stage
-at code 00. At typical the gm2 loops cross at 113 and 112 Hz with 89.5 and
-89.3 deg, the two-integrator loops at 6.4 Hz with 86.5 deg each and the
-load loop at 849 Hz with 87.5 deg. The worst phase margin is 86.5 deg at
-typical and slow and 85.6 deg at fast (stab bench, extracted).
+The stab bench opens seven loops by double injection: the gm2 loop and the
+two-integrator loop of each biquad, the two load OTAs of the gain stage at
+code 00, and the two replica loops of issel_bias that set VPR and VPR2 (the
+replica pseudo-resistor's drain RD through the follower XPF to its gate
+RG). The replica loops are opened in a copy of the run's own netlist that
+the deck writes before it runs, in which only the follower's gate moves to
+a node of its own and the probes close the loop again, so the bench always
+judges the cell as netlisted. The method was checked on the biquad's gm2
+and two-integrator loops, where it reads the bench-level breaks within
+0.001 deg.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - Typical
+     - Slow
+     - Fast
+   * - gm2, biquad 1 and 2
+     - 89.5, 89.4 deg at 113 Hz
+     - 89.5, 89.4 deg at 96 Hz
+     - 89.5, 89.3 deg at 137 Hz
+   * - two integrators, biquad 1 and 2
+     - 86.5 deg at 6.4 Hz
+     - 86.6, 86.5 deg at 5.4 Hz
+     - 85.7, 85.6 deg at 7.8 Hz
+   * - load OTAs
+     - 87.5 deg at 849 Hz
+     - 87.6 deg at 791 Hz
+     - 87.5 deg at 924 Hz
+   * - VPR replica
+     - 79.7 deg at 221 Hz
+     - 80.2 deg at 214 Hz
+     - 79.7 deg at 218 Hz
+   * - VPR2 replica
+     - 78.8 deg at 226 Hz
+     - 79.6 deg at 214 Hz
+     - 78.6 deg at 227 Hz
+
+The worst phase margin, 78.6 deg at fast, is a replica loop's (stab bench,
+extracted issel_ota, one run per corner). The replica loops keep about
+40 dB of gain at DC, and above 1 kHz their gain stays near -7 dB while the
+phase reaches -180 deg near 10 kHz, which leaves a gain margin of 6.5 to
+7.1 dB, most likely feed-through from RG to RD through the replica's
+gate-drain capacitance. No row holds the gain margin.
 
 Start-up
 --------
@@ -698,14 +741,12 @@ Records outside CI
      - Result (typical corner unless stated)
    * - Overload recovery: 100 mV at code 11 for 1 s, then 5 mV
      - make overload
-     - Driven-well pseudo-resistors (schematic, with C1 and C2 scaled,
-       before the well divider was doubled and the well switches were
-       added): the gain is within 1 dB of the reference run's 17.92 dB
-       66.0 ms after the step. Not rerun on the extracted OTA: its two
-       2.5 s records at 20 us steps would take about 50 minutes of CPU. First
-       cut (fixed-gate pseudo-resistors): not recovered, -5.05 dB against
-       18.00 dB at the end of the 1.5 s after the step. With a 212/4
-       replica: not recovered, 16.69 dB against 17.93 dB at the end.
+     - Extracted OTA, each corner against its own reference run without the
+       overload: the 5 mV tone's gain is back within 1 dB 28.3 ms after the
+       step at typical (reference 18.18 dB), 405.7 ms at slow (18.15 dB),
+       where R is 48.8 Tohm, and 141.5 ms at fast (18.07 dB). First cut
+       (fixed-gate pseudo-resistors): not recovered, -5.05 dB against
+       18.00 dB at the end of the 1.5 s after the step.
    * - Whole filter under the thd tone (75 mV, 30 Hz, code 00) for 30 s,
        windows of four periods ending at 0.3, 10, 20 and 30 s
      - make longthd
@@ -784,13 +825,14 @@ Open items
 
 The rows that are not met are listed in ``signoff/pending``, each with its
 best figure and reason. pr_tohm misses at both extreme corners and across
-the slow samples, as the transconductor section explains;
-fg_gmin_shift_mv misses at slow by 0.11 mV, which the well reset switch
-brought and the slow corner's pseudo-resistor makes visible; the five
-mismatch rows of the ac bench lose 4 of 90 runs to ngspice's transient-op
-fallback, and one sample's code 11 step reads 0.038 dB over; THD at the
-fast corner below 1.8 V is under the specification's -38 dB. The fully
-differential version is not built.
+the slow samples, as the transconductor section explains, and stands as out
+of reach after three recorded attempts. THD at the fast corner and 1.35 V
+reads -30.9 dB against -38 dB, and gain_a there reads 199 against 300,
+because the pair's source-gate voltage does not cover the pair, the output
+cascode and the band-pass node's swing (see the failure notes). One slow
+mismatch sample's code 11 step reads 18.51 dB, 0.01 dB over, since the gain
+stage's code-00 reference is a single unit a side. The fully differential
+version is not built.
 
 The response, noise and start-up plots are written by ``doc/plots.py``
 from the runs of ``make tt``, and the two model plots by

@@ -3,7 +3,8 @@ Design review findings
 
 Before design the plan was read against the specification for faults that
 a worked case could show, a second reading added two cases, and a review
-of the first cut with its runs added R11 to R18. Each
+of the first cut with its runs added R11 to R18, and a review of the drawn
+and modelled design added R19 to R25. Each
 finding is kept here with the case that fails, its severity, what was done
 about it and the test or run that covers it. Runs are named by their
 signoff bench and corner, and each says whether it comes from the
@@ -206,3 +207,78 @@ schematic or from the capacitance-only extraction of the drawn issel_ota
        reset switches' junctions at the floating gate and across the pair
        set a floor under 3 Tohm at 70 C, and the row stays open.
      - Row pr_tohm of the ota bench at every corner.
+   * - R19
+     - At ff, 70 C and 1.35 V the lvt pair's common source sits only 0.35 V
+       above its floating gate, so BP1's 150 mV peak leaves the output
+       cascode 50 mV: THD reads -30.9 dB and A 201 (make crossings,
+       extracted).
+     - blocking
+     - Not fixed. A schematic with each pair unit made of three lvt 0.6/20
+       devices in series (same area, source-gate voltage about 0.12 V
+       higher) read -38.1 to -38.5 dB at that crossing, short of the
+       -41 dB aimed at, and is not drawn. thd_low_supply and gain_a at
+       1.35 V stand in signoff/pending with -30.9 dB and 199 (extracted);
+       the attempts are in the failure notes.
+     - Locked row thd_low_supply (fast, 1.35 V); row gain_a at 1.35 and
+       1.8 V at every corner; make crossings and make headroom.
+   * - R20
+     - Every operating point started singular at a mirror-cascode node and
+       reached its point only by true gmin stepping; four of 30 ac samples
+       at slow ended on the transient op.
+     - blocking
+     - The kit's 50 ohm body network made each floating pseudo-resistor
+       well a cluster that the LU factorisation loses. Every deck switches
+       it off on each PMOS whose body is not the supply
+       (benches/floating_wells.inc, datasheet section on simulation
+       settings). All 30 slow samples then converge by dynamic gmin
+       stepping, samples 6, 15, 24 and 28 included, and fg_offset_mv falls
+       from 0.42 to 0.0017 mV at typical (ota bench, extracted).
+     - Rows op_fallbacks and op_fallbacks_mc (ac bench, every corner and
+       sample, at most 0); all 30 slow samples of the ac bench converged by dynamic gmin stepping (signoff sim, slow, 30 samples, extracted).
+   * - R21
+     - step_11 sits near 18.18 dB at slow with a sigma of 0.18 dB per
+       sample, so 200 samples pass together with about 46 %.
+     - serious
+     - Not fixed in the product. Over 30 slow samples step_11 has a mean
+       of 18.06 dB and a sigma of 0.14 dB, so mean plus 3.3 sigma reaches
+       18.53 dB and one sample reads 18.51 dB. Gain-stage units of
+       70 um2 were drawn up in schematic together with the OTA of R19 and
+       go in with it; step_11_mc stands in signoff/pending.
+     - step rows of the ac bench in 90 samples; make mismatch200 prints
+       each row's mean, sigma and mean plus and minus 3.3 sigma
+       (measure/steps.py).
+   * - R22
+     - issel alone took 12,633 s of CPU, too much for two versions on a
+       two-core machine within CI's 120 minutes.
+     - blocking
+     - Benches made cheaper by method: idle power over 33 clock periods
+       after the code loads (10 ms before), thd at 100 us steps, the
+       start-up deck's steps capped at 400 us, KLU in the stab bench (the
+       fast corner's operating points 291 s of CPU against 1593 s), and
+       the body-network setting of R20. The walk bench still runs its
+       20 s record: trial-level holds of the floating gate alone did not
+       settle, because the well and the pair's gate settle over seconds
+       and both move the level. @CPU@
+     - .ci/run prints the CPU time of each configuration and of the whole
+       run; the README keeps each bench's CPU seconds.
+   * - R23
+     - The fully differential OUT pair carries 3, 4, 6 or 10 unit currents
+       with the code, which a fixed sink cannot take.
+     - blocking
+     - Switched OUT sinks on the EN bits, the CMFB steering only the
+       mismatch. The fully differential version is not built yet.
+     - Open: issel_fd rows in signoff/pending.
+   * - R24
+     - Floating capacitors of half the node total undo R2 in the fully
+       differential version (fc 23.3 Hz at typical).
+     - serious
+     - Each floating capacitor is half the node total less the node's own
+       loads. Not built yet.
+     - Open: issel_fd rows in signoff/pending.
+   * - R25
+     - HD2 of the nominal differential netlist cancels whatever the
+       matching.
+     - minor
+     - HD2 is to be read on ten mismatch samples at fast and 1.35 V. Not
+       built yet.
+     - Open: issel_fd rows in signoff/pending.

@@ -318,8 +318,20 @@ supply read -38.7 dB; VBPC raised by 37 and 60 mV (cascode-bias diode RD
 but takes it from the pair, read -30.9 and -30.3 dB. The common source has
 to rise at the fast corner without losing the slow corner's tail headroom,
 for example by a higher current density in the pair units at the same area,
-which costs Gm at the slow corner where fc is 22.4 Hz. The case is listed
-in signoff/pending as thd_fast_low_supply.
+which costs Gm at the slow corner where fc is 22.4 Hz.
+
+A redesign along that line was simulated on the schematic: each pair unit
+of issel_ota made of three lvt 0.6/20 devices in series (36 um2, the same
+matching area), one output and three dump units a side, with dump cascodes
+narrowed to 6/4 to match, which raises the pair's source-gate voltage by
+about 0.12 V at the same area; and the gain stage's units as 70 um2 stacks
+of five 0.7/20 devices for R21. Variants of the output cascode's size and
+of VBPC read -38.1, -38.5 and -37.7 dB at ff, 70 C and 1.35 V (thd bench,
+schematic), short of the -41 dB aimed at, with HD2 at OUT the largest
+term. The redesign is not drawn, so the product keeps the drawn issel_ota,
+and the locked row thd_low_supply stays listed in signoff/pending with the
+extracted OTA's -30.9 dB, together with gain_a at 1.35 V (199 at that
+crossing).
 
 Walk of the extracted OTA
 -------------------------
