@@ -44,12 +44,14 @@ test: deps
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/issel_ota.toml
+	$(SIGNOFF) run signoff/issel_fd.toml
 
 # what CI runs, with the CPU time of each configuration
 check: all test
 	@status=0; \
 	.ci/cputime "signoff run $(CONFIG)" $(SIGNOFF) run $(CONFIG) || status=1; \
 	.ci/cputime "signoff run signoff/issel_ota.toml" $(SIGNOFF) run signoff/issel_ota.toml || status=1; \
+	.ci/cputime "signoff run signoff/issel_fd.toml" $(SIGNOFF) run signoff/issel_fd.toml || status=1; \
 	echo "open items (signoff/pending):"; \
 	cat signoff/pending; \
 	exit $$status
