@@ -44,7 +44,11 @@ CO3 out3 0 1
 * under the two smaller swings still move by up to 0.2 mV/s. A trial-level
 * hold on the gate alone does not shorten this, because the midpoint well MP
 * and the pair's gate GP settle in seconds and both shift the gate's level
-.include benches/floating_wells.inc
+* the kit's body-resistor network stays on here, unlike every other deck:
+* switched off on the floating wells, the slow corner's 20 s record stopped
+* with too small a timestep at a dump cascode's source within 4 s, under
+* gear with abstol, maxord or reltol changed as well, while with it on the
+* operating point converges and the record runs at every corner and sample
 
 .control
 save v(inp1) v(inp2) v(inp3) v(xin.fgp) v(xbp.fgp) v(xout.fgp)

@@ -700,12 +700,12 @@ Changes from the plan
 Simulation settings
 -------------------
 
-Every transistor deck of the project includes ``benches/floating_wells.inc``
-before its control block. It lists the expanded netlist and switches the
+Every transistor deck of the project but the walk bench includes
+``benches/floating_wells.inc`` before its control block. It lists the expanded netlist and switches the
 kit's body-resistor network off (``altermod ... rbodymod=0``) on every PMOS
-whose body is not the supply node: the pseudo-resistors, their well and gate
-reset switches, the gate followers and the cascodes whose wells sit on
-their sources. The kit's FET models carry rbodymod = 1, a network of about
+whose body is a floating well, that is a node that no device of another
+body reaches by its drain, gate or source: the pseudo-resistors, their gate
+pairs and their reset switches. The kit's FET models carry rbodymod = 1, a network of about
 50 ohm from the body terminal to the device's inner body nodes. Around a
 floating well that network forms a cluster of nodes tied by 0.02 S with
 about 1e-16 S to the rest of the circuit, which the LU factorisation loses
@@ -719,7 +719,12 @@ the ac bench at typical reads the same fc (26.404 Hz) and steps within
 solver left 0.2 to 0.57 mV before (fg_offset_mv 0.0017, 0.0039 and 0.0003
 mV at typical, slow and fast, ota bench, extracted), and all 30 slow
 samples of the ac bench converge by dynamic gmin stepping. A ``reset``
-reloads the models, so a deck that resets applies the setting again. A
+reloads the models, so a deck that resets applies the setting again. The
+walk bench (prwalk) keeps the network: with it switched off its 20 s
+transient at slow stopped with too small a timestep at a dump cascode's
+source, at 2.5 to 10.3 s, with abstol, maxord or reltol changed as well,
+while with the network on its operating point converges and the record
+runs at every corner and sample. A
 user's own deck must do the same, for example with the include above and
 ``$ROOT`` replaced by the project's folder.
 

@@ -300,6 +300,17 @@ within 4 uV of their inputs where the solver had left 0.2 to 0.57 mV.
 its own copy of its model, and a ``reset`` reloads the models, so the ac
 bench steps its code pins with ``alter`` instead.
 
+The first form of the setting took every PMOS whose body was not the supply,
+cascodes with their wells on their sources included. In the clean-clone run
+the walk bench's 20 s record at slow then stopped with too small a timestep
+at a dump cascode's source (10.3 s), and so did three of its 30 slow
+samples. The setting now takes only PMOS on a floating well, a body node
+that no device of another body reaches, which cleared sample 2 but not the
+nominal slow run (3.6 s). Copies of that deck with abstol 1e-13, maxord 2 or
+reltol 5e-4 stopped at 0.73 to 3.6 s, the first at an NMOS body node. The
+walk bench therefore keeps the kit's network, as in every earlier run in
+which it converged at all corners and samples.
+
 THD at the fast corner below 1.8 V
 ----------------------------------
 The thd bench at the fast corner's process and temperature (ff, 70 C)

@@ -41,22 +41,25 @@ share of the window for two-sided rows. Rows marked open stand in
 | step_01 | 5.5 to 6.5 dB | 6.01 | 6.01 | 6.02 | 48 % (fast) | ac |
 | step_10 | 11.5 to 12.5 dB | 12.02 | 12.02 | 12.03 | 47 % (fast) | ac |
 | step_11 | 17.5 to 18.5 dB | 18.01 | 18.02 | 18.00 | 48 % (slow) | ac |
-| thd, 75 mV at 30 Hz | at most -38 dB | -54.7 | -54.5 | -44.5 | 6.5 dB (fast) | thd |
+| thd, 75 mV at 30 Hz | at most -38 dB | -54.8 | -54.4 | -44.5 | 6.5 dB (fast) | thd |
+| thd_low_supply, ff, 70 C, 1.35 V | at most -38 dB | | | -30.6 | open: 7.4 dB over | thd |
 | ota_gm | 2.2 to 3.8 nA/V | 3.28 | 3.10 | 3.54 | 16 % (fast) | ota |
 | noise, 10 to 70 Hz | at most 300 uV | 196 | 195 | 200 | 100 uV (fast) | noise |
 | power | at most 3.5 uW | 0.83 | | | 2.67 uW | power |
 | function (26.5 Hz at code 01) | 4 to 8 dB | 6.16 | 6.13 | 6.05 | 46 % (typical) | tran |
-| stability | at least 60 deg | 86.5 | 86.5 | 85.6 | 25.6 deg (fast) | stab |
+| stability (seven loops) | at least 60 deg | 78.8 | 79.6 | 78.6 | 18.6 deg (fast) | stab |
 | startup | at most 1000 ms | 103.8 | 103.8 | 66.0 | 896 ms | startup |
-| gain_a | at least 300 | 465 | 567 | 315 | 15, 5 % (fast) | ota |
+| gain_a at 1.35 V | at least 300 | 445 | 569 | 199 | open: 101 under (fast) | ota |
+| gain_a at 1.8 V | at least 300 | 501 | 603 | 315 | 5 % (fast) | ota |
 | tail_vsd_mv at 1.35 V | at least 150 mV | 416 | 305 | 550 | 155 mV (slow) | ota |
-| fg_offset_mv | at most 20 mV | 0.42 | 0.36 | 0.01 | 19.6 mV | ota |
-| fg_gmin_shift_mv | at most 1 mV | 0.50 | 1.11 | 0.01 | open: 0.11 mV over (slow) | fgdc |
-| pr_tohm | 3 to 30 Tohm | 21.3 | 48.6 | 2.22 | open: out at slow and fast | ota |
+| fg_offset_mv | at most 20 mV | 0.0017 | 0.0039 | 0.0003 | 20.0 mV | ota |
+| fg_gmin_shift_mv | at most 1 mV | 0.010 | 0.007 | 0.162 | 0.84 mV (fast) | fgdc |
+| pr_tohm | 3 to 30 Tohm | 21.4 | 48.8 | 2.23 | open, out of reach: out at slow and fast | ota |
 | fg_rectify_mv | at most 10 mV | 3.33 | 3.63 | 7.23 | 2.8 mV (fast) | prwalk |
-| out_reset_mv | at most 30 mV | 2.63 | 2.26 | 3.26 | 26.7 mV (fast) | reset |
-| model_fc (model against transistors) | at most 5 % | 0.75 | 0.67 | 0.80 | 4.2 % (fast) | model |
-| model_fc_hz (the model's fc) | 20 to 35 Hz | 26.21 | 22.17 | 31.68 | 14 % (slow) | model |
+| out_reset_mv | at most 30 mV | 2.63 | 2.26 | 3.20 | 26.8 mV (fast) | reset |
+| model_fc (model against transistors) | at most 5 % | 0.76 | 0.67 | 0.79 | 4.2 % (fast) | model |
+| model_fc_hz (the model's fc) | 20 to 35 Hz | 26.20 | 22.17 | 31.68 | 14 % (slow) | model |
+| op_fallbacks | 0 runs | 0 | 0 | 0 | 0 | ac |
 | logic_bench | 0 failures | 0 | | | 0 | logic |
 | logic_reset | 0 unknowns | 0 | | | 0 | logic |
 | flow_slack_slow | at least 0 ns | 0.572 | | | 0.572 ns | flow |
@@ -67,21 +70,24 @@ Mismatch, fixed seeds:
 
 | Row | Limit | Samples | Spread | Margin at the worst | Bench |
 |---|---|---|---|---|---|
-| fc_mc | 20 to 35 Hz | 30 at each corner, 1.35 V | 21.29 to 31.37 of 86 | open: 4 runs void | ac |
-| gain_00_mc | -1.5 to 1.5 dB | as fc_mc | -0.90 to +1.40 of 86 | open: 4 runs void | ac |
-| step_01_mc | 5.5 to 6.5 dB | as fc_mc | 5.76 to 6.25 of 86 | open: 4 runs void | ac |
-| step_10_mc | 11.5 to 12.5 dB | as fc_mc | 11.75 to 12.36 of 86 | open: 4 runs void | ac |
-| step_11_mc | 17.5 to 18.5 dB | as fc_mc | 17.78 to 18.54 of 86 | open: 0.038 dB over in one | ac |
+| fc_mc | 20 to 35 Hz | 30 at each corner, 1.35 V | 21.29 to 31.37 | 8.6 % (slow) | ac |
+| gain_00_mc | -1.5 to 1.5 dB | as fc_mc | -0.90 to +1.40 | 3.3 % (slow) | ac |
+| step_01_mc | 5.5 to 6.5 dB | as fc_mc | 5.75 to 6.25 | 25 % (slow) | ac |
+| step_10_mc | 11.5 to 12.5 dB | as fc_mc | 11.75 to 12.37 | 13 % (slow) | ac |
+| step_11_mc | 17.5 to 18.5 dB | as fc_mc | 17.79 to 18.51 | open: 0.014 dB over in one | ac |
+| op_fallbacks_mc | 0 runs | as fc_mc | 0 in all 90 | 0 | ac |
 | fg_rectify_mc | at most 10 mV | 30 at slow | 2.73 to 4.62 mV | 5.4 mV | prwalk |
-| pr_tohm_mc | 3 to 30 Tohm | 30 at slow | 35.7 to 79.2 | open: all over | ota |
+| pr_tohm_mc | 3 to 30 Tohm | 30 at slow | 35.8 to 79.4 | open, out of reach: all over | ota |
 | ota_gm_mc | 2.2 to 3.8 nA/V | 30 at typical | 3.15 to 3.44 | 22 % | ota |
 
-In 4 of the 90 ac samples ngspice's operating point falls back to its
-transient op, which voids the run; the spreads are those of the other 86
-(see `doc/failures.rst`). gain_a keeps 5 % of its limit at fast, under the
-10 % of the other rows, and reads 201 at ff, 70 C and 1.35 V (make
-crossings), where the gain rows still hold. The stretch rows read -54.7 dB for thd at
-typical (at most -50) and 196 to 200 uV for noise (at most 150, missed).
+Every operating point of the 90 ac samples converges by ngspice's own DC
+methods, since every deck switches the kit's body-resistor network off on
+the pseudo-resistors' floating wells (datasheet, simulation settings).
+THD at ff, 70 C and 1.35 V and gain_a there (199 against 300) stay open,
+because the pair's source-gate voltage at that crossing does not cover the
+pair, the output cascode and the band-pass swing. The stretch rows read
+-54.8 dB for thd at typical (at most -50) and 196 to 200 uV for noise (at
+most 150, missed).
 The logic and flow rows run once, with no circuit corner: the logic
 bench in Icarus, and the flow timed at the slow (ss, 100 C, 1.60 V) and
 fast (ff, -40 C, 1.95 V) Liberty corners of sky130_fd_sc_hd with a 5 %
