@@ -101,6 +101,18 @@ tran-timing: all build/tran_clock.sp
 	/usr/bin/time -f "tran, clock held: %U s user" $(SIGNOFF) sim $(CONFIG) tran --corner tt --samples 0
 	/usr/bin/time -f "tran, clock running: %U s user" $(SIGNOFF) sim runs/long.toml tran_clock --corner tt --samples 0
 
+# the walk bench's drives for 120 s instead of 60 s, at every corner
+build/walklong.sp: benches/prwalk.sp
+	@mkdir -p build
+	sed 's/^tran 2m 60 0 2m$$/tran 2m 120 0 2m/' $< > $@
+	grep -q '^tran 2m 120 0 2m$$' $@
+
+.PHONY: walklong
+walklong: all build/walklong.sp
+	@status=0; for corner in tt slow fast; do \
+		$(SIGNOFF) sim runs/long.toml walklong --corner $$corner --samples 0 --out build/walklong/$$corner || status=1; \
+	done; exit $$status
+
 # 200 fixed-seed mismatch samples of the whole filter's ac bench at slow and 1.35 V
 .PHONY: mismatch200
 # each gain row's mean and sigma, against its window at 3.3 sigma, follow the run

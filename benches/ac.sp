@@ -38,7 +38,7 @@ CL out 0 2p
 * transient op; KLU solves each of them, three times faster, and moves the
 * gains by 0.01 dB at most. ngspice's noise analysis has no KLU, so this deck
 * alone sets it
-.option klu
+.option klu keepopinfo
 
 .include benches/floating_wells.inc
 
@@ -47,6 +47,7 @@ save v(out) v(in) v(xdut.bp1) v(xdut.bp2)
 * each code raises one more pin, as issel_ctrl's thermometer does; the pins
 * are altered in place because a reset would reload the body-resistor models
 let supply = @vsup[dc]
+let sweeps = 0
 foreach code 00 01 10 11
   if $code eq 01
     alter vs0 dc = $&supply
@@ -57,7 +58,20 @@ foreach code 00 01 10 11
   if $code eq 11
     alter vs2 dc = $&supply
   end
-  op
+  ac dec 50 0.1 10k
+  let sweeps = sweeps + 1
+  set response = $curplot
+
+  * the sweep's own operating point, which keepopinfo writes as the plot
+  * before it; a separate op would solve the same point a second time
+  setplot previous
+  set expected = "op$&sweeps"
+  strcmp other $curplot $expected
+  if $other ne 0
+    echo "ERROR: plot $curplot is not the operating point of sweep $&sweeps"
+    quit 1
+  end
+
   * an output far off VCM means a false operating point, not an offset
   let worst = abs(v(out) - 0.45)
   let bp1_off = abs(v(xdut.bp1) - 0.45)
@@ -66,7 +80,7 @@ foreach code 00 01 10 11
     echo "ERROR: operating point off VCM at code $code"
     quit 1
   end
-  ac dec 50 0.1 10k
+  setplot $response
   write ac_{$code}.raw v(out) v(in)
 end
 .endc

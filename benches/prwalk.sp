@@ -1,4 +1,4 @@
-* issel_ota floating-gate walk under the largest 30 Hz swing of each kind of input, floating gates free
+* issel_ota floating-gate walk under the largest 10 Hz swing of each kind of input, floating gates free
 VSUP sup 0 {vdd}
 RSUP sup vdd 10
 VCMS vcms 0 0.45
@@ -12,9 +12,13 @@ XBIAS vdd 0 iref vcm t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vbpc vbnc vpr vpr2 issel_bias
 * IN at 100 mV (codes 00 and 01), a band-pass node at 181 mV (code 01 with
 * 100 mV in) and OUT at 300 mV as the load OTAs' feedback input (code 10 with
 * 75 mV in)
-VIN1 in1 vcms dc 0 sin(0 100m 30)
-VIN2 in2 vcms dc 0 sin(0 181m 30)
-VIN3 in3 vcms dc 0 sin(0 300m 30)
+* the tone sits at the band's lower edge: at the peaks the pseudo-resistors
+* conduct tens of times their small-signal value, the bootstraps turn
+* resistive and the walk grows toward low frequency (9.2 mV at 10 Hz against
+* 3.3 mV at 30 Hz at typical under the 300 mV drive)
+VIN1 in1 vcms dc 0 sin(0 100m 10)
+VIN2 in2 vcms dc 0 sin(0 181m 10)
+VIN3 in3 vcms dc 0 sin(0 300m 10)
 RIN1 in1 inp1 10k
 RIN2 in2 inp2 10k
 RIN3 in3 inp3 10k
@@ -40,19 +44,23 @@ CO3 out3 0 1
 .option method=gear
 
 * the gates start from the operating point and walk with the midpoints' and
-* gates' own dynamics; 20 s settles the largest swing (OUT), while the gates
-* under the two smaller swings still move by up to 0.2 mV/s. A trial-level
-* hold on the gate alone does not shorten this, because the midpoint well MP
-* and the pair's gate GP settle in seconds and both shift the gate's level
+* gates' own dynamics, slowest at the slow corner; in a 120 s record (make
+* walklong) OUT's gate moves less than 0.1 mV after 60 s at every corner.
+* A trial-level hold on the gate alone does not shorten this, because the
+* midpoint well MP and the pair's gate GP settle in seconds and both shift
+* the gate's level
+
 * the kit's body-resistor network stays on here, unlike every other deck:
-* switched off on the floating wells, the slow corner's 20 s record stopped
+* switched off on the floating wells, the slow corner's record stopped
 * with too small a timestep at a dump cascode's source within 4 s, under
 * gear with abstol, maxord or reltol changed as well, while with it on the
 * operating point converges and the record runs at every corner and sample
 
 .control
 save v(inp1) v(inp2) v(inp3) v(xin.fgp) v(xbp.fgp) v(xout.fgp)
-tran 400u 20 0 400u
+* 50 points a period agreed with 250 within 0.16 mV over 20 s, while 25
+* move the settled walk by up to 0.46 mV
+tran 2m 60 0 2m
 write prwalk.raw v(inp1) v(inp2) v(inp3) v(xin.fgp) v(xbp.fgp) v(xout.fgp)
 .endc
 .end

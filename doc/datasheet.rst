@@ -178,13 +178,17 @@ every filter bench simulates the extraction.
 Floating-gate walk
 ------------------
 
-The prwalk bench drives one OTA per kind of input with the largest 30 Hz
-swing that the port table allows: 100 mV at IN, 181 mV at a band-pass node
-(code 01 with 100 mV in) and 300 mV at OUT as the load OTAs' feedback input
-(code 10 with 75 mV in). The floating gates, wells and gates run free from
-the operating point for 20 s, and each floating gate is read against its
-input over the last second. On the extracted OTA (``signoff sim
-signoff/issel.toml prwalk --samples 0``):
+The prwalk bench drives one OTA per kind of input with the largest swing
+that the port table allows, at 10 Hz, the band's lower edge: 100 mV at IN,
+181 mV at a band-pass node (code 01 with 100 mV in) and 300 mV at OUT as
+the load OTAs' feedback input (code 10 with 75 mV in). At the peaks the
+pseudo-resistor conducts tens of times its small-signal value, so the
+bootstrapped midpoint lags and the walk grows toward low frequency, and
+10 Hz is the worst case of the band (the filter passes it about 3 dB
+down, so the drives are conservative there). The floating gates, wells
+and gates run free from the operating point for 60 s at 50 points a
+period, and each floating gate is read against its input over the last
+second. On the extracted OTA (``signoff run signoff/issel.toml``):
 
 .. list-table::
    :header-rows: 1
@@ -194,33 +198,38 @@ signoff/issel.toml prwalk --samples 0``):
      - Slow
      - Fast
    * - IN, 100 mV
-     - -1.45 mV
-     - -1.84 mV
-     - -0.10 mV
+     - -0.39 mV
+     - -1.63 mV
+     - +0.37 mV
    * - band-pass node, 181 mV
-     - -0.19 mV
-     - -3.60 mV
-     - +1.64 mV
+     - +1.32 mV
+     - -1.14 mV
+     - +2.32 mV
    * - OUT, 300 mV
-     - +3.34 mV
-     - -1.26 mV
-     - +7.23 mV
+     - +10.30 mV
+     - +4.13 mV
+     - +9.52 mV
 
-Row fg_rectify_mv takes the largest of the three, at most 10 mV. Between
-the windows ending 5 s before the end and at the end, the walk moves at
-most 1.07, 0.52 and 0.21 mV at typical, slow and fast (walk_last_5s_mv).
-The two smaller swings have not settled at 20 s: a 40 s free-running
-record at typical (extracted, run by hand from the bench's deck) ends at
--0.68 mV for IN and +1.17 mV for the band-pass node, both still rising by
-0.02 to 0.03 mV/s, and at +3.38 mV for OUT, settled. The OUT swing, which
-sets the row, is settled within 0.1 mV at 20 s. The 30 samples at slow of row fg_rectify_mc are given in the
-README. The first cut's fixed-gate pair walked 186 mV within 1 s at 300 mV,
-where the input's p+ junction in the midpoint well conducts on every peak,
-and the whole filter under the thd tone walked biquad 1's input floating
-gate 23.8 mV in 30 s (see Records outside CI). The walk of the drawn cell
-depends on the well's fixed capacitance to the substrate, which the
-schematic lacks, so the schematic no longer shows it (see the failure
-notes).
+Row fg_rectify_mv takes the largest of the three, at most 10 mV, and
+misses at typical. Between the windows ending 5 s before the end and at
+the end, the walk moves at most 0.12, 0.15 and 0.04 mV at typical, slow
+and fast (walk_last_5s_mv). A 120 s record of the same drives (``make
+walklong``, extracted) ends at 10.33, 4.18 and 9.59 mV for OUT at
+typical, slow and fast, within 0.1 mV of its own value at 60 s. The slow
+corner's 30 mismatch samples (row fg_rectify_mc) read 1.6 to 21.5 mV,
+ten of them over 10 mV, all at the OUT drive, whose walk spreads from
+-6.3 to +21.5 mV around the nominal 4.1 mV: the pairs' mismatch still
+makes their current uneven at that amplitude. Both rows stand open in
+signoff/pending until the front end is redesigned. The same bench at
+30 Hz had read 3.33, -1.26 and 7.23 mV after 20 s (extracted), and at
+10 Hz with 25 points a period the settled walk moved by up to 0.46 mV, so
+the bench keeps 50. The first cut's fixed-gate pair walked 186 mV within
+1 s at 300 mV, where the input's p+ junction in the midpoint well
+conducts on every peak, and the whole filter under the thd tone walked
+biquad 1's input floating gate 23.8 mV in 30 s (see Records outside
+CI). The walk of the drawn cell depends on the well's fixed capacitance
+to the substrate, which the schematic lacks, so the schematic no longer
+shows it (see the failure notes).
 
 Input range
 -----------
@@ -720,13 +729,24 @@ solver left 0.2 to 0.57 mV before (fg_offset_mv 0.0017, 0.0039 and 0.0003
 mV at typical, slow and fast, ota bench, extracted), and all 30 slow
 samples of the ac bench converge by dynamic gmin stepping. A ``reset``
 reloads the models, so a deck that resets applies the setting again. The
-walk bench (prwalk) keeps the network: with it switched off its 20 s
+walk bench (prwalk) keeps the network: with it switched off its
 transient at slow stopped with too small a timestep at a dump cascode's
 source, at 2.5 to 10.3 s, with abstol, maxord or reltol changed as well,
 while with the network on its operating point converges and the record
 runs at every corner and sample. A
 user's own deck must do the same, for example with the include above and
 ``$ROOT`` replaced by the project's folder.
+
+Every run sets gmin to 1e-18, abstol to 1e-14, itl1 to 5000 and noopiter.
+With noopiter the operating point goes straight to gmin stepping, where
+ngspice would otherwise first spend up to itl1 Newton iterations on a
+direct solve that does not converge for this circuit: that attempt took
+2.2 s of the 3 s operating point of the ota bench at typical, and the
+point found is the same within 0.3 uV at the floating gates. The ota
+bench at typical went from 33 to 8 s of CPU and the stab bench from 171
+to 37 s, with the same figures. The ac bench sets keepopinfo and checks
+each sweep's own operating point, which that option writes as a plot of
+its own, so the point is solved once for each code and not twice.
 
 A transient that runs issel_ctrl keeps its code only under gear
 integration with a reltol of 1e-4 around the clock edges: with gear alone
@@ -805,12 +825,26 @@ Records outside CI
      - See Input range (schematic, before the well divider was doubled).
    * - 200 mismatch samples of the ac bench at slow and 1.35 V
      - make mismatch200
-     - Extracted OTA, 178 of 200 samples converge; the other 22 end on the
-       transient-op fallback. fc 21.29 to 23.34 Hz (mean 22.28, standard
-       deviation 0.38); gain_00 -1.25 to +1.40 dB (0.19, 0.44); step_01
-       5.72 to 6.32 dB (6.04, 0.13); step_10 11.68 to 12.47 dB (12.07,
-       0.15); step_11 17.63 to 18.73 dB (18.11, 0.18), with 6 samples over
-       18.5 dB. Only step_11 leaves its window.
+     - Extracted OTA, every one of the 200 operating points converges by
+       dynamic gmin stepping (op_fallbacks 0 in all). Mean, sigma and the
+       mean less and plus 3.3 sigma against each window: gain_00 0.183
+       and 0.445 dB, -1.284 to +1.650 dB (outside -1.5 to 1.5); step_01
+       6.038 and 0.125 dB, 5.625 to 6.450 dB (inside); step_10 12.066 and
+       0.149 dB, 11.575 to 12.557 dB (outside); step_11 18.107 and
+       0.180 dB, 17.512 to 18.702 dB (outside). The samples themselves
+       read fc 21.29 to 23.34 Hz, gain_00 -1.25 to +1.40 dB, step_01 5.71
+       to 6.32 dB, step_10 11.69 to 12.47 dB and step_11 17.63 to
+       18.73 dB. Only step_11 leaves its window, in samples 22, 149, 163,
+       176 and 199 (18.51 to 18.73 dB). Before the body-network setting,
+       22 of the 200 samples ended on the transient-op fallback.
+   * - Floating-gate walk for 120 s, drives at 10 Hz as in prwalk
+     - make walklong
+     - Extracted OTA, floating gate against its input over the last
+       second for IN, the band-pass node and OUT: typical +0.24, +1.34 and
+       +10.33 mV; slow -1.02, -0.92 and +4.18 mV; fast +0.37, +2.33 and
+       +9.59 mV. At 60 s the same run reads OUT 10.30, 4.13 and 9.52 mV,
+       as the prwalk bench does, so OUT moves less than 0.1 mV after
+       60 s, while IN still drifts by 0.6 mV at typical and slow.
    * - THD against input amplitude at each code, 30 Hz
      - make model-thd
      - Verilog-A model with the model bench's parameters at typical; see
@@ -836,8 +870,11 @@ reads -30.9 dB against -38 dB, and gain_a there reads 199 against 300,
 because the pair's source-gate voltage does not cover the pair, the output
 cascode and the band-pass node's swing (see the failure notes). One slow
 mismatch sample's code 11 step reads 18.51 dB, 0.01 dB over, since the gain
-stage's code-00 reference is a single unit a side. The fully differential
-version is not built.
+stage's code-00 reference is a single unit a side, and over 200 samples
+gain_00, step_10 and step_11 reach past their windows at 3.3 sigma. The
+floating gate under OUT's 300 mV walks 10.30 mV at typical and up to
+21.5 mV across the slow samples at 10 Hz (Floating-gate walk). The fully
+differential version is not built.
 
 The response, noise and start-up plots are written by ``doc/plots.py``
 from the runs of ``make tt``, and the two model plots by

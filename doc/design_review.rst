@@ -4,7 +4,8 @@ Design review findings
 Before design the plan was read against the specification for faults that
 a worked case could show, a second reading added two cases, and a review
 of the first cut with its runs added R11 to R18, and a review of the drawn
-and modelled design added R19 to R25. Each
+and modelled design added R19 to R25, and runs of the walk bench at the
+band's lower edge added R31 and R32. Each
 finding is kept here with the case that fails, its severity, what was done
 about it and the test or run that covers it. Runs are named by their
 signoff bench and corner, and each says whether it comes from the
@@ -255,10 +256,17 @@ schematic or from the capacitance-only extraction of the drawn issel_ota
        after the code loads (10 ms before), thd at 100 us steps, the
        start-up deck's steps capped at 400 us, KLU in the stab bench (the
        fast corner's operating points 291 s of CPU against 1593 s), and
-       the body-network setting of R20. The walk bench still runs its
-       20 s record: trial-level holds of the floating gate alone did not
-       settle, because the well and the pair's gate settle over seconds
-       and both move the level. @CPU@
+       the body-network setting of R20, operating points that go
+       straight to gmin stepping (noopiter, which took the ota bench from
+       33 to 8 s of CPU at typical), and the ac bench reading each
+       sweep's own operating point instead of solving it twice (942 s of
+       CPU for its 93 runs against 1,813 s). The walk bench runs at 10 Hz
+       with 50 points a period (R32) for 60 s instead of 30 Hz for 20 s.
+       Trial-level holds of the floating gate alone did not settle,
+       because the well and the pair's gate settle over seconds and both
+       move the level. The whole of signoff/issel.toml took 5,831 s of
+       CPU, 3,384 s of it the walk bench's 33 runs (working tree, 8
+       cores, per-bench CPU sampled from each run's processes).
      - .ci/run prints the CPU time of each configuration and of the whole
        run; the README keeps each bench's CPU seconds.
    * - R23
@@ -282,3 +290,26 @@ schematic or from the capacitance-only extraction of the drawn issel_ota
      - HD2 is to be read on ten mismatch samples at fast and 1.35 V. Not
        built yet.
      - Open: issel_fd rows in signoff/pending.
+   * - R31
+     - At the fast corner the pseudo-resistor conducts about 50 times its
+       small-signal value at the peaks, so a walk bench with a lower tone
+       and fewer points a period may not stand in for 30 Hz.
+     - minor
+     - The bench keeps 50 points a period: at 10 Hz, 50 and 250 points
+       agreed within 0.16 mV in the review's 20 s runs, while 25 move the
+       settled walk by up to 0.46 mV (60 s records at the three corners,
+       extracted). The lower
+       tone is the worse case and not a stand-in (R32).
+     - prwalk at every corner; make walklong.
+   * - R32
+     - The walk grows toward the band's lower edge, which the 30 Hz bench
+       did not drive.
+     - serious
+     - The walk bench drives at 10 Hz. Settled, the OUT drive's floating
+       gate walks 10.30, 4.13 and 9.52 mV at typical, slow and fast after
+       60 s (10.33, 4.18 and 9.59 mV after 120 s, make walklong), and
+       1.6 to 21.5 mV over the 30 slow samples, ten of them over 10 mV.
+       Not fixed: the front end needs redesign, and fg_rectify_mv and
+       fg_rectify_mc stand open in signoff/pending.
+     - Rows fg_rectify_mv at every corner and fg_rectify_mc over 30 slow
+       samples, at 10 Hz (prwalk, extracted).

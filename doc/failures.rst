@@ -509,3 +509,22 @@ the model's fc agrees with the transistors' within 0.8 %, while the 4.27 pF
 of the old netlist comment would put fc at 28.4 Hz. fc reads 26.40 Hz at
 the measured Gm, every row holds, and the capacitors are kept; the netlist
 comment, the datasheet and the review table now give the measured totals.
+
+Walk at the band's lower edge
+-----------------------------
+With its drives at 10 Hz instead of 30 Hz and 50 points a period, the
+prwalk bench's 20 s record read the OUT drive's floating gate 9.08 mV
+above its input at typical, still rising by 0.25 mV/s, and two of the 30
+slow samples read over 10 mV. A 120 s record of the same deck (make
+walklong, extracted) settles at 10.33 mV at typical, 4.18 mV at slow and
+9.59 mV at fast, where the 30 Hz bench had read 3.33, -1.26 and 7.23 mV
+after 20 s. At the peaks the pseudo-resistor conducts tens of times its
+small-signal value, so the bootstrapped midpoint lags more the lower the
+tone, and the gate walks further. One exponential fitted to the first
+20 s of each trajectory missed the 120 s figures by 2 to 3 mV at slow,
+because the gate settles with several time constants, so the bench now
+runs a 60 s record, whose OUT walk ends within 0.1 mV of the 120 s one at
+every corner. 25 points a period moved the settled walk by up to 0.46 mV
+and were not taken. With the 60 s record ten of the 30 slow samples read
+over 10 mV, and fg_rectify_mv and fg_rectify_mc stand open in
+signoff/pending until the front end is redesigned.

@@ -2,7 +2,7 @@ from measure.raw import MeasureError, read
 from measure.script import run
 from measure.windows import window_mean
 
-F0 = 30.0
+F0 = 10.0
 KINDS = ("in", "bp", "out")
 WINDOW_S = 1.0
 EARLIER_S = 5.0

@@ -39,14 +39,14 @@ def test_label():
 
 
 def walk_record(folder, walks_mv, drift_mv=0.0, stop=20.0):
-    time = uneven_time(stop, 1 / 30 / 40, seed=4)
+    time = uneven_time(stop, 1 / prwalk.F0 / 50, seed=4)
     amplitudes = (0.1, 0.181, 0.3)
     vectors = {}
     for k, (kind, amplitude) in enumerate(zip(prwalk.KINDS, amplitudes)):
-        inp = 0.45 + amplitude * sine(30, time)
+        inp = 0.45 + amplitude * sine(prwalk.F0, time)
         settling = 1e-3 * (walks_mv[k] + drift_mv * (stop - time) / 5)
         vectors[f"v(inp{k + 1})"] = inp
-        vectors[f"v(x{kind}.fgp)"] = 0.45 + settling + 0.09 * amplitude * sine(30, time, -0.02)
+        vectors[f"v(x{kind}.fgp)"] = 0.45 + settling + 0.09 * amplitude * sine(prwalk.F0, time, -0.02)
     write(folder / "prwalk.raw", "time", time, vectors)
 
 

@@ -52,10 +52,10 @@ share of the window for two-sided rows. Rows marked open stand in
 | gain_a at 1.35 V | at least 300 | 445 | 569 | 199 | open: 101 under (fast) | ota |
 | gain_a at 1.8 V | at least 300 | 501 | 603 | 315 | 5 % (fast) | ota |
 | tail_vsd_mv at 1.35 V | at least 150 mV | 416 | 305 | 550 | 155 mV (slow) | ota |
-| fg_offset_mv | at most 20 mV | 0.0017 | 0.0039 | 0.0003 | 20.0 mV | ota |
-| fg_gmin_shift_mv | at most 1 mV | 0.010 | 0.007 | 0.162 | 0.84 mV (fast) | fgdc |
+| fg_offset_mv | at most 20 mV | 0.0018 | 0.0022 | 0.0004 | 20.0 mV | ota |
+| fg_gmin_shift_mv | at most 1 mV | 0.007 | 0.006 | 0.162 | 0.84 mV (fast) | fgdc |
 | pr_tohm | 3 to 30 Tohm | 21.4 | 48.8 | 2.23 | open, out of reach: out at slow and fast | ota |
-| fg_rectify_mv | at most 10 mV | 3.33 | 3.63 | 7.23 | 2.8 mV (fast) | prwalk |
+| fg_rectify_mv, 10 Hz | at most 10 mV | 10.30 | 4.13 | 9.52 | open: 0.30 mV over (typical) | prwalk |
 | out_reset_mv | at most 30 mV | 2.63 | 2.26 | 3.20 | 26.8 mV (fast) | reset |
 | model_fc (model against transistors) | at most 5 % | 0.76 | 0.67 | 0.79 | 4.2 % (fast) | model |
 | model_fc_hz (the model's fc) | 20 to 35 Hz | 26.20 | 22.17 | 31.68 | 14 % (slow) | model |
@@ -76,7 +76,7 @@ Mismatch, fixed seeds:
 | step_10_mc | 11.5 to 12.5 dB | as fc_mc | 11.75 to 12.37 | 13 % (slow) | ac |
 | step_11_mc | 17.5 to 18.5 dB | as fc_mc | 17.79 to 18.51 | open: 0.014 dB over in one | ac |
 | op_fallbacks_mc | 0 runs | as fc_mc | 0 in all 90 | 0 | ac |
-| fg_rectify_mc | at most 10 mV | 30 at slow | 2.73 to 4.62 mV | 5.4 mV | prwalk |
+| fg_rectify_mc, 10 Hz | at most 10 mV | 30 at slow | 1.58 to 21.49 mV | open: 10 of 30 over | prwalk |
 | pr_tohm_mc | 3 to 30 Tohm | 30 at slow | 35.8 to 79.4 | open, out of reach: all over | ota |
 | ota_gm_mc | 2.2 to 3.8 nA/V | 30 at typical | 3.15 to 3.44 | 22 % | ota |
 
@@ -85,7 +85,11 @@ methods, since every deck switches the kit's body-resistor network off on
 the pseudo-resistors' floating wells (datasheet, simulation settings).
 THD at ff, 70 C and 1.35 V and gain_a there (199 against 300) stay open,
 because the pair's source-gate voltage at that crossing does not cover the
-pair, the output cascode and the band-pass swing. The stretch rows read
+pair, the output cascode and the band-pass swing. The walk bench drives
+at 10 Hz, the band's lower edge, where the floating gate under OUT's
+300 mV walks furthest: 10.30 mV at typical and up to 21.5 mV across the
+slow samples, so both walk rows stay open until the front end is
+redesigned. The stretch rows read
 -54.8 dB for thd at typical (at most -50) and 196 to 200 uV for noise (at
 most 150, missed).
 The logic and flow rows run once, with no circuit corner: the logic
@@ -110,7 +114,7 @@ make check   # the tests as CI runs them: pytest, signoff run, open items
 `.ci/run` is the CI entry; it installs what is missing and runs `make check`.
 Longer records that CI does not run are make targets, each recorded in the
 datasheet: `overload`, `longtone`, `longthd`, `resetlong`, `headroom`,
-`gmsw-dc`, `tran-timing`, `crossings` and `mismatch200`, and on the
+`gmsw-dc`, `tran-timing`, `crossings`, `walklong` and `mismatch200`, and on the
 Verilog-A model `model-thd` and `model-spectrum`. `model` compiles the
 model, `logic-test` runs the logic's Icarus benches, `flow` runs the
 OpenROAD flow of issel_ctrl, `layout` draws
