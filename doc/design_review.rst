@@ -259,14 +259,16 @@ schematic or from the capacitance-only extraction of the drawn issel_ota
        the body-network setting of R20, operating points that go
        straight to gmin stepping (noopiter, which took the ota bench from
        33 to 8 s of CPU at typical), and the ac bench reading each
-       sweep's own operating point instead of solving it twice (942 s of
-       CPU for its 93 runs against 1,813 s). The walk bench runs at 10 Hz
+       sweep's own operating point instead of solving it twice (876 s of
+       CPU for its 93 runs in the clean-clone run, 1,813 s with two solves
+       a code in a working-tree run). The walk bench runs at 10 Hz
        with 50 points a period (R32) for 60 s instead of 30 Hz for 20 s.
        Trial-level holds of the floating gate alone did not settle,
        because the well and the pair's gate settle over seconds and both
-       move the level. The whole of signoff/issel.toml took 5,831 s of
-       CPU, 3,384 s of it the walk bench's 33 runs (working tree, 8
-       cores, per-bench CPU sampled from each run's processes).
+       move the level. The clean-clone .ci/run took 5,862 s of CPU in
+       all, 5,679 s for signoff/issel.toml and 28 s for
+       signoff/issel_ota.toml, 3,292 s of it the walk bench's 33 runs
+       (README, Benchmark).
      - .ci/run prints the CPU time of each configuration and of the whole
        run; the README keeps each bench's CPU seconds.
    * - R23

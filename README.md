@@ -152,32 +152,37 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 PDK under
 
 ## Benchmark
 
-Times on this machine (2 cores are allotted, 8 threads visible), one
-ngspice thread per run.
+`.ci/run` on a clean clone of this version, with an empty HOME and
+nothing beside it, on a machine with 8 cores (one ngspice thread a run):
 
 | Run | Wall | CPU |
 |---|---|---|
-| `.ci/run` on a clean clone, empty HOME | 1689 s | 12460 s user |
+| the whole `.ci/run` | 855 s | 5,862 s |
+| `signoff run signoff/issel.toml` | | 5,679 s |
+| `signoff run signoff/issel_ota.toml` | | 28 s |
+| `signoff run signoff/issel_fd.toml` (rows listed, nothing built) | | 2 s |
 
-The wall time is within the specification's aim of 30 minutes; the CPU
-time counts every worker that signoff starts. CPU time of each bench at the typical corner with the
-extracted OTA (`signoff sim signoff/issel.toml BENCH --corner tt --samples
-0`, timed with `/usr/bin/time`, other runs sharing the machine):
+The CPU figures are the ones that `.ci/run` prints. On two cores the same
+CPU takes about 50 minutes. Each bench's share below was sampled in that
+run with `.ci/benchcpu OUTPUT COMMAND`, which books the CPU time of every
+process to the run folder it works in; a process that ends between two
+samples loses its last half second, so the figures are lower bounds.
 
-| Bench | CPU (s) | Bench | CPU (s) |
-|---|---|---|---|
-| ac (four codes) | 18.8 | tran | 74.8 |
-| thd | 217.0 | stab | 197.6 |
-| noise | 64.7 | startup | 200.0 |
-| ota | 18.8 | fgdc | 4.8 |
-| power (clock running, 10 ms) | 332.3 | prwalk | 162.6 |
-| reset | 36.9 | model | 26.2 |
-| logic | 1.2 | flow | 67.4 |
+| Bench of issel | Runs | CPU (s) | Bench of issel | Runs | CPU (s) |
+|---|---|---|---|---|---|
+| prwalk (60 s at 10 Hz) | 33 | 3,292 | startup | 3 | 272 |
+| ac (four codes) | 93 | 876 | thd | 4 | 119 |
+| tran | 3 | 296 | ota | 69 | 112 |
+| power (33 clock periods) | 1 | 107 | reset | 3 | 107 |
+| stab | 3 | 77 | model | 3 | 58 |
+| flow | 1 | 48 | noise | 3 | 21 |
+| fgdc | 3 | 2 | faults (model, gain_00) | | 87 |
 
-The mismatch rows multiply the ac bench by 90 and the ota and prwalk
-benches by 30, which is most of the CI time. `make mismatch200` (200 ac
-samples at slow and 1.35 V) took about 57 minutes of wall time at low
-priority beside other runs.
+The walk bench's 30 samples at slow are most of the time: a 60 s record
+at 10 Hz takes about 100 s of CPU, because the slowest floating gate
+needs that long to settle (datasheet, Floating-gate walk).
+`make mismatch200` (200 ac samples at slow and 1.35 V) took 2,247 s of
+CPU and 307 s of wall time on the same machine.
 
 The tran bench holds the clock once the code has loaded. `make tran-timing`
 ran it at the typical corner both ways on the schematic of an earlier
