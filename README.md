@@ -162,7 +162,11 @@ nothing beside it, on a machine with 8 cores (one ngspice thread a run):
 | `signoff run signoff/issel_ota.toml` | | 28 s |
 | `signoff run signoff/issel_fd.toml` (rows listed, nothing built) | | 2 s |
 
-The CPU figures are the ones that `.ci/run` prints. On two cores the same
+The CPU figures are the ones that `.ci/run` prints. A second clean-clone
+run, after a commit that changed only the documents and the reasons in
+`signoff/pending`, took 894 s of wall and 6,081 s of CPU (5,902 s for
+issel.toml, 30 s for issel_ota.toml) with the same figures, which shows
+the spread between runs. On two cores the same
 CPU takes about 50 minutes. Each bench's share below was sampled in that
 run with `.ci/benchcpu OUTPUT COMMAND`, which books the CPU time of every
 process to the run folder it works in; a process that ends between two
