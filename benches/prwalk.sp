@@ -14,8 +14,8 @@ XBIAS vdd 0 iref vcm t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vbpc vbnc vpr vpr2 issel_bias
 * 75 mV in)
 * the tone sits at the band's lower edge: at the peaks the pseudo-resistors
 * conduct tens of times their small-signal value, the bootstraps turn
-* resistive and the walk grows toward low frequency (9.2 mV at 10 Hz against
-* 3.3 mV at 30 Hz at typical under the 300 mV drive)
+* resistive and the walk grows toward low frequency (10.3 mV after 60 s at
+* 10 Hz against 3.3 mV after 20 s at 30 Hz at typical under the 300 mV drive)
 VIN1 in1 vcms dc 0 sin(0 100m 10)
 VIN2 in2 vcms dc 0 sin(0 181m 10)
 VIN3 in3 vcms dc 0 sin(0 300m 10)
@@ -45,7 +45,7 @@ CO3 out3 0 1
 
 * the gates start from the operating point and walk with the midpoints' and
 * gates' own dynamics, slowest at the slow corner; in a 120 s record (make
-* walklong) OUT's gate moves less than 0.1 mV after 60 s at every corner.
+* walklong) OUT's gate moves 0.1 mV or less after 60 s at every corner.
 * A trial-level hold on the gate alone does not shorten this, because the
 * midpoint well MP and the pair's gate GP settle in seconds and both shift
 * the gate's level

@@ -199,31 +199,32 @@ second. On the extracted OTA (``signoff run signoff/issel.toml``):
      - Fast
    * - IN, 100 mV
      - -0.39 mV
-     - -1.63 mV
-     - +0.37 mV
+     - -1.64 mV
+     - +0.36 mV
    * - band-pass node, 181 mV
-     - +1.32 mV
-     - -1.14 mV
-     - +2.32 mV
+     - +1.31 mV
+     - -1.15 mV
+     - +2.30 mV
    * - OUT, 300 mV
-     - +10.30 mV
-     - +4.13 mV
-     - +9.52 mV
+     - +10.28 mV
+     - +4.11 mV
+     - +9.48 mV
 
 Row fg_rectify_mv takes the largest of the three, at most 10 mV, and
 misses at typical. Between the windows ending 5 s before the end and at
-the end, the walk moves at most 0.12, 0.15 and 0.04 mV at typical, slow
+the end, the walk moves at most 0.11, 0.15 and 0.01 mV at typical, slow
 and fast (walk_last_5s_mv). A 120 s record of the same drives (``make
-walklong``, extracted) ends at 10.33, 4.18 and 9.59 mV for OUT at
-typical, slow and fast, within 0.1 mV of its own value at 60 s. The slow
+walklong``, extracted) ends at 10.33, 4.16 and 9.58 mV for OUT at
+typical, slow and fast, 0.1 mV or less from its own value at 60 s. The slow
 corner's 30 mismatch samples (row fg_rectify_mc) read 1.6 to 21.5 mV,
 ten of them over 10 mV, all at the OUT drive, whose walk spreads from
--6.3 to +21.5 mV around the nominal 4.1 mV: the pairs' mismatch still
+-6.4 to +21.5 mV around the nominal 4.1 mV: the pairs' mismatch still
 makes their current uneven at that amplitude. Both rows stand open in
 signoff/pending until the front end is redesigned. The same bench at
-30 Hz had read 3.33, -1.26 and 7.23 mV after 20 s (extracted), and at
-10 Hz with 25 points a period the settled walk moved by up to 0.46 mV, so
-the bench keeps 50. The first cut's fixed-gate pair walked 186 mV within
+30 Hz had read 3.33, -1.26 and 7.23 mV after 20 s (the previous version's
+clean-clone run, extracted), and at 10 Hz with 25 points a period the
+settled walk moved by up to 0.46 mV (60 s runs of a copy of the deck at
+the three corners, not kept), so the bench keeps 50. The first cut's fixed-gate pair walked 186 mV within
 1 s at 300 mV, where the input's p+ junction in the midpoint well
 conducts on every peak, and the whole filter under the thd tone walked
 biquad 1's input floating gate 23.8 mV in 30 s (see Records outside
@@ -742,9 +743,11 @@ With noopiter the operating point goes straight to gmin stepping, where
 ngspice would otherwise first spend up to itl1 Newton iterations on a
 direct solve that does not converge for this circuit: that attempt took
 2.2 s of the 3 s operating point of the ota bench at typical, and the
-point found is the same within 0.3 uV at the floating gates. The ota
-bench at typical went from 33 to 8 s of CPU and the stab bench from 171
-to 37 s, with the same figures. The ac bench sets keepopinfo and checks
+point found is the same within 0.3 uV at the floating gates (operating
+points of a copy of that deck, extracted). The ota bench at typical went
+from 33 to 8 s of CPU and the stab bench from 171 to 37 s, with the same
+figures (``signoff sim signoff/issel.toml BENCH --corner tt`` timed with
+/usr/bin/time, other runs sharing the machine). The ac bench sets keepopinfo and checks
 each sweep's own operating point, which that option writes as a plot of
 its own, so the point is solved once for each code and not twice.
 
@@ -841,10 +844,10 @@ Records outside CI
      - make walklong
      - Extracted OTA, floating gate against its input over the last
        second for IN, the band-pass node and OUT: typical +0.24, +1.34 and
-       +10.33 mV; slow -1.02, -0.92 and +4.18 mV; fast +0.37, +2.33 and
-       +9.59 mV. At 60 s the same run reads OUT 10.30, 4.13 and 9.52 mV,
-       as the prwalk bench does, so OUT moves less than 0.1 mV after
-       60 s, while IN still drifts by 0.6 mV at typical and slow.
+       +10.33 mV; slow -1.03, -0.93 and +4.16 mV; fast +0.37, +2.32 and
+       +9.58 mV. At 60 s the same run reads OUT 10.28, 4.11 and 9.48 mV,
+       as the prwalk bench does, so OUT moves 0.1 mV or less after 60 s,
+       while IN still drifts by 0.6 mV at typical and slow.
    * - THD against input amplitude at each code, 30 Hz
      - make model-thd
      - Verilog-A model with the model bench's parameters at typical; see
@@ -872,7 +875,7 @@ cascode and the band-pass node's swing (see the failure notes). One slow
 mismatch sample's code 11 step reads 18.51 dB, 0.01 dB over, since the gain
 stage's code-00 reference is a single unit a side, and over 200 samples
 gain_00, step_10 and step_11 reach past their windows at 3.3 sigma. The
-floating gate under OUT's 300 mV walks 10.30 mV at typical and up to
+floating gate under OUT's 300 mV walks 10.28 mV at typical and up to
 21.5 mV across the slow samples at 10 Hz (Floating-gate walk). The fully
 differential version is not built.
 

@@ -308,8 +308,8 @@ schematic or from the capacitance-only extraction of the drawn issel_ota
        did not drive.
      - serious
      - The walk bench drives at 10 Hz. Settled, the OUT drive's floating
-       gate walks 10.30, 4.13 and 9.52 mV at typical, slow and fast after
-       60 s (10.33, 4.18 and 9.59 mV after 120 s, make walklong), and
+       gate walks 10.28, 4.11 and 9.48 mV at typical, slow and fast after
+       60 s (10.33, 4.16 and 9.58 mV after 120 s, make walklong), and
        1.6 to 21.5 mV over the 30 slow samples, ten of them over 10 mV.
        Not fixed: the front end needs redesign, and fg_rectify_mv and
        fg_rectify_mc stand open in signoff/pending.

@@ -516,15 +516,24 @@ With its drives at 10 Hz instead of 30 Hz and 50 points a period, the
 prwalk bench's 20 s record read the OUT drive's floating gate 9.08 mV
 above its input at typical, still rising by 0.25 mV/s, and two of the 30
 slow samples read over 10 mV. A 120 s record of the same deck (make
-walklong, extracted) settles at 10.33 mV at typical, 4.18 mV at slow and
-9.59 mV at fast, where the 30 Hz bench had read 3.33, -1.26 and 7.23 mV
+walklong, extracted) settles at 10.33 mV at typical, 4.16 mV at slow and
+9.58 mV at fast, where the 30 Hz bench had read 3.33, -1.26 and 7.23 mV
 after 20 s. At the peaks the pseudo-resistor conducts tens of times its
 small-signal value, so the bootstrapped midpoint lags more the lower the
 tone, and the gate walks further. One exponential fitted to the first
 20 s of each trajectory missed the 120 s figures by 2 to 3 mV at slow,
 because the gate settles with several time constants, so the bench now
-runs a 60 s record, whose OUT walk ends within 0.1 mV of the 120 s one at
+runs a 60 s record, whose OUT walk ends 0.1 mV or less from the 120 s one at
 every corner. 25 points a period moved the settled walk by up to 0.46 mV
 and were not taken. With the 60 s record ten of the 30 slow samples read
 over 10 mV, and fg_rectify_mv and fg_rectify_mc stand open in
 signoff/pending until the front end is redesigned.
+
+Window edges of the walk's mean
+-------------------------------
+The mean over a window of whole periods was integrated from the first to
+the last sample inside the window, so up to one step was missing at each
+edge. At 10 Hz with 2 ms steps this moved a synthetic walk by 0.036 mV and
+the walk bench's own figures by up to 0.04 mV (its raw files of the
+clean-clone run, measured both ways). The window's edges are now interpolated, and a test puts both edges
+between two steps.

@@ -6,6 +6,8 @@ F0 = 10.0
 KINDS = ("in", "bp", "out")
 WINDOW_S = 1.0
 EARLIER_S = 5.0
+# OUT's gate settles within 0.1 mV of its 120 s level only after about 60 s
+RECORD_S = 60.0
 
 
 def walk(time, inp, gate, stop):
@@ -20,8 +22,8 @@ def measure(folder):
     names = [f"v(inp{k + 1})" for k in range(len(KINDS))] + [f"v(x{kind}.fgp)" for kind in KINDS]
     time, waves = read(folder / "prwalk.raw", names)
     stop = float(time[-1])
-    if stop < EARLIER_S + 2 * WINDOW_S:
-        raise MeasureError(f"record of {stop:g} s is too short")
+    if stop < RECORD_S - 1e-6:
+        raise MeasureError(f"record of {stop:g} s is too short, {RECORD_S:g} s settle the walk")
     figures = []
     worst = 0.0
     drift = 0.0

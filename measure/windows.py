@@ -12,10 +12,16 @@ def window_mean(time, signal, start, stop):
     if start < time[0] or stop > time[-1] * (1 + 1e-9):
         raise MeasureError(
             f"record ({time[0]:g} to {time[-1]:g} s) does not cover the window ({start:g} to {stop:g} s)")
-    keep = (time >= start) & (time <= stop)
-    if np.count_nonzero(keep) < 4:
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < 4:
         raise MeasureError(f"fewer than 4 points in the window {start:g} to {stop:g} s")
-    return float(np.trapezoid(signal[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+
+    # the edges are interpolated, so a window of whole periods stays whole
+    # wherever the simulator's steps fall
+    edges = np.interp([start, stop], time, signal)
+    span = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([[edges[0]], signal[inside], [edges[1]]])
+    return float(np.trapezoid(values, span) / (stop - start))
 
 
 def tone_window(time, out, inp, f0, start, stop, harmonics=range(2, 10)):

@@ -14,6 +14,13 @@ def test_window_mean_drops_whole_periods():
     assert window_mean(time, signal, 0.3, 0.7) == pytest.approx(expected, abs=1e-4)
 
 
+def test_window_edges_between_steps():
+    # a 0.3 V tone on 2 ms steps at 10 Hz, with both window edges 1 ms off the grid
+    time = np.arange(0.0, 3.0 + 1e-9, 2e-3)
+    signal = 0.45 + 0.3 * np.cos(2 * np.pi * 10 * time)
+    assert window_mean(time, signal, 1.001, 2.001) == pytest.approx(0.45, abs=2e-5)
+
+
 def test_window_outside_the_record_fails():
     time = uneven_time(1.0, 1e-3, seed=2)
     with pytest.raises(MeasureError):
@@ -38,7 +45,7 @@ def test_label():
     assert label(30.0) == "30s"
 
 
-def walk_record(folder, walks_mv, drift_mv=0.0, stop=20.0):
+def walk_record(folder, walks_mv, drift_mv=0.0, stop=60.0):
     time = uneven_time(stop, 1 / prwalk.F0 / 50, seed=4)
     amplitudes = (0.1, 0.181, 0.3)
     vectors = {}
@@ -73,6 +80,12 @@ def test_prwalk_short_record_fails(tmp_path):
         prwalk.measure(tmp_path)
 
 
+def test_prwalk_unsettled_record_fails(tmp_path):
+    walk_record(tmp_path, (1.0, 1.0, 1.0), stop=20.0)
+    with pytest.raises(MeasureError, match="too short"):
+        prwalk.measure(tmp_path)
+
+
 def test_prwalk_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         prwalk.measure(tmp_path)
@@ -87,8 +100,8 @@ def test_prwalk_truncated_record_fails(tmp_path):
 
 
 def test_prwalk_missing_gate_fails(tmp_path):
-    time = uneven_time(20.0, 1 / 30 / 40, seed=6)
-    vectors = {f"v(inp{k + 1})": 0.45 + 0.1 * sine(30, time) for k in range(3)}
+    time = uneven_time(60.0, 1 / prwalk.F0 / 50, seed=6)
+    vectors = {f"v(inp{k + 1})": 0.45 + 0.1 * sine(prwalk.F0, time) for k in range(3)}
     vectors.update({"v(xin.fgp)": 0.45 + 0 * time, "v(xbp.fgp)": 0.45 + 0 * time})
     write(tmp_path / "prwalk.raw", "time", time, vectors)
     with pytest.raises(MeasureError, match="xout"):

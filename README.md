@@ -55,7 +55,7 @@ share of the window for two-sided rows. Rows marked open stand in
 | fg_offset_mv | at most 20 mV | 0.0018 | 0.0022 | 0.0004 | 20.0 mV | ota |
 | fg_gmin_shift_mv | at most 1 mV | 0.007 | 0.006 | 0.162 | 0.84 mV (fast) | fgdc |
 | pr_tohm | 3 to 30 Tohm | 21.4 | 48.8 | 2.23 | open, out of reach: out at slow and fast | ota |
-| fg_rectify_mv, 10 Hz | at most 10 mV | 10.30 | 4.13 | 9.52 | open: 0.30 mV over (typical) | prwalk |
+| fg_rectify_mv, 10 Hz | at most 10 mV | 10.28 | 4.11 | 9.48 | open: 0.28 mV over (typical) | prwalk |
 | out_reset_mv | at most 30 mV | 2.63 | 2.26 | 3.20 | 26.8 mV (fast) | reset |
 | model_fc (model against transistors) | at most 5 % | 0.76 | 0.67 | 0.79 | 4.2 % (fast) | model |
 | model_fc_hz (the model's fc) | 20 to 35 Hz | 26.20 | 22.17 | 31.68 | 14 % (slow) | model |
@@ -76,9 +76,16 @@ Mismatch, fixed seeds:
 | step_10_mc | 11.5 to 12.5 dB | as fc_mc | 11.75 to 12.37 | 13 % (slow) | ac |
 | step_11_mc | 17.5 to 18.5 dB | as fc_mc | 17.79 to 18.51 | open: 0.014 dB over in one | ac |
 | op_fallbacks_mc | 0 runs | as fc_mc | 0 in all 90 | 0 | ac |
-| fg_rectify_mc, 10 Hz | at most 10 mV | 30 at slow | 1.58 to 21.49 mV | open: 10 of 30 over | prwalk |
+| fg_rectify_mc, 10 Hz | at most 10 mV | 30 at slow | 1.58 to 21.46 mV | open: 10 of 30 over | prwalk |
 | pr_tohm_mc | 3 to 30 Tohm | 30 at slow | 35.8 to 79.4 | open, out of reach: all over | ota |
 | ota_gm_mc | 2.2 to 3.8 nA/V | 30 at typical | 3.15 to 3.44 | 22 % | ota |
+
+The fixed samples above are not the margin. Over the 200 samples of `make
+mismatch200` at slow and 1.35 V, the mean less and plus 3.3 sigma reads
+-1.28 to +1.65 dB for gain_00, 5.63 to 6.45 dB for step_01, 11.58 to
+12.56 dB for step_10 and 17.51 to 18.70 dB for step_11, so gain_00,
+step_10 and step_11 lack the margin that the budget asks for, although
+only step_11 misses in a CI sample (datasheet, Records outside CI).
 
 Every operating point of the 90 ac samples converges by ngspice's own DC
 methods, since every deck switches the kit's body-resistor network off on
@@ -87,7 +94,7 @@ THD at ff, 70 C and 1.35 V and gain_a there (199 against 300) stay open,
 because the pair's source-gate voltage at that crossing does not cover the
 pair, the output cascode and the band-pass swing. The walk bench drives
 at 10 Hz, the band's lower edge, where the floating gate under OUT's
-300 mV walks furthest: 10.30 mV at typical and up to 21.5 mV across the
+300 mV walks furthest: 10.28 mV at typical and up to 21.5 mV across the
 slow samples, so both walk rows stay open until the front end is
 redesigned. The stretch rows read
 -54.8 dB for thd at typical (at most -50) and 196 to 200 uV for noise (at
@@ -186,7 +193,8 @@ The walk bench's 30 samples at slow are most of the time: a 60 s record
 at 10 Hz takes about 100 s of CPU, because the slowest floating gate
 needs that long to settle (datasheet, Floating-gate walk).
 `make mismatch200` (200 ac samples at slow and 1.35 V) took 2,247 s of
-CPU and 307 s of wall time on the same machine.
+CPU and 307 s of wall time on the same machine, run from the working tree
+of this version.
 
 The tran bench holds the clock once the code has loaded. `make tran-timing`
 ran it at the typical corner both ways on the schematic of an earlier
