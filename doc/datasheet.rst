@@ -738,7 +738,7 @@ runs at every corner and sample. A
 user's own deck must do the same, for example with the include above and
 ``$ROOT`` replaced by the project's folder.
 
-Every run sets gmin to 1e-18, abstol to 1e-14, itl1 to 5000 and noopiter.
+Every sign-off run sets gmin to 1e-18, abstol to 1e-14, itl1 to 5000 and noopiter.
 With noopiter the operating point goes straight to gmin stepping, where
 ngspice would otherwise first spend up to itl1 Newton iterations on a
 direct solve that does not converge for this circuit: that attempt took

@@ -159,35 +159,34 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 PDK under
 
 ## Benchmark
 
-`.ci/run` on a clean clone of this version, with an empty HOME and
-nothing beside it, on a machine with 8 cores (one ngspice thread a run):
+`.ci/run` on a clean clone of this version's last circuit and bench
+change, with an empty HOME and nothing beside it, on a machine with 8
+cores (one ngspice thread a run):
 
 | Run | Wall | CPU |
 |---|---|---|
-| the whole `.ci/run` | 855 s | 5,862 s |
-| `signoff run signoff/issel.toml` | | 5,679 s |
+| the whole `.ci/run` | 866 s | 6,011 s |
+| `signoff run signoff/issel.toml` | | 5,833 s |
 | `signoff run signoff/issel_ota.toml` | | 28 s |
 | `signoff run signoff/issel_fd.toml` (rows listed, nothing built) | | 2 s |
 
-The CPU figures are the ones that `.ci/run` prints. A second clean-clone
-run, after a commit that changed only the documents and the reasons in
-`signoff/pending`, took 894 s of wall and 6,081 s of CPU (5,902 s for
-issel.toml, 30 s for issel_ota.toml) with the same figures, which shows
-the spread between runs. On two cores the same
-CPU takes about 50 minutes. Each bench's share below was sampled in that
-run with `.ci/benchcpu OUTPUT COMMAND`, which books the CPU time of every
-process to the run folder it works in; a process that ends between two
-samples loses its last half second, so the figures are lower bounds.
+The CPU figures are the ones that `.ci/run` prints. Two earlier clean-clone
+runs of the same benches took 5,862 and 6,081 s of CPU in all, which shows
+the spread between runs. On two cores the same CPU takes about 50
+minutes. Each bench's share below was sampled in the run above with
+`.ci/benchcpu OUTPUT COMMAND`, which books the CPU time of every process
+to the run folder it works in; a process that ends between two samples
+loses its last half second, so the figures are lower bounds.
 
 | Bench of issel | Runs | CPU (s) | Bench of issel | Runs | CPU (s) |
 |---|---|---|---|---|---|
-| prwalk (60 s at 10 Hz) | 33 | 3,292 | startup | 3 | 272 |
-| ac (four codes) | 93 | 876 | thd | 4 | 119 |
-| tran | 3 | 296 | ota | 69 | 112 |
-| power (33 clock periods) | 1 | 107 | reset | 3 | 107 |
-| stab | 3 | 77 | model | 3 | 58 |
-| flow | 1 | 48 | noise | 3 | 21 |
-| fgdc | 3 | 2 | faults (model, gain_00) | | 87 |
+| prwalk (60 s at 10 Hz) | 33 | 3,338 | startup | 3 | 262 |
+| ac (four codes) | 93 | 997 | ota | 69 | 129 |
+| tran | 3 | 325 | power (33 clock periods) | 1 | 110 |
+| thd | 4 | 96 | reset | 3 | 82 |
+| stab | 3 | 76 | model | 3 | 60 |
+| flow | 1 | 49 | noise | 3 | 23 |
+| fgdc | 3 | 4 | faults (model, gain_00) | | 81 |
 
 The walk bench's 30 samples at slow are most of the time: a 60 s record
 at 10 Hz takes about 100 s of CPU, because the slowest floating gate
