@@ -122,21 +122,40 @@ mismatch200: all
 	$(PYTHON) -m measure.steps build/mismatch200/spec/values.csv --samples 200 || status=1; \
 	exit $$status
 
-# short benches at the crossings of runs/crossings.toml, each run in its own folder
+# short benches of both versions at the crossings of runs/crossings.toml and
+# runs/crossings_fd.toml, each run in its own folder
 CROSSINGS := slow_cold fast_hot_low_supply fast_high_passives slow_low_passives
 
 crossings: all
 	@failed=""; \
-	for corner in $(CROSSINGS); do \
-		for bench in ota ac thd; do \
-			$(SIGNOFF) sim runs/crossings.toml $$bench --corner $$corner --samples 0 \
-				--out build/crossings/$$bench.$$corner || failed="$$failed $$bench.$$corner"; \
+	for config in crossings crossings_fd; do \
+		for corner in $(CROSSINGS); do \
+			for bench in ota ac thd; do \
+				$(SIGNOFF) sim runs/$$config.toml $$bench --corner $$corner --samples 0 \
+					--out build/$$config/$$bench.$$corner || failed="$$failed $$config.$$bench.$$corner"; \
+			done; \
 		done; \
 	done; \
 	if [ -n "$$failed" ]; then \
 		echo "failed crossings:$$failed"; \
 		exit 1; \
 	fi
+
+# HD2 of both versions on ten mismatch samples at ff, 70 C, 1.35 V, side by side
+.PHONY: hd2fd cmfd
+hd2fd: all
+	@status=0; \
+	$(SIGNOFF) sim runs/fdrecords.toml thd thdfd --samples 10 --out build/hd2fd || status=$$?; \
+	$(PYTHON) -m measure.fdrecords hd2 build/hd2fd/spec/values.csv --samples 10 || status=1; \
+	exit $$status
+
+# issel_fd with its input common mode moved 50 mV either way, and its
+# rejection of a common-mode tone, on the same ten samples
+cmfd: all
+	@status=0; \
+	$(SIGNOFF) sim runs/fdrecords.toml cmac --samples 10 --out build/cmfd || status=$$?; \
+	$(PYTHON) -m measure.fdrecords cm build/cmfd/spec/values.csv --samples 10 || status=1; \
+	exit $$status
 
 # datasheet plots, from the runs of make tt
 .PHONY: plots

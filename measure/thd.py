@@ -1,3 +1,5 @@
+import numpy as np
+
 from measure.raw import read
 from measure.script import run
 from measure.tones import harmonic_amplitudes, thd_db
@@ -8,9 +10,10 @@ PERIODS = 4
 
 def measure(folder):
     time, (out,) = read(folder / "thd.raw", ["v(out)"])
-    fundamental, _ = harmonic_amplitudes(time, out, F0, PERIODS)
+    fundamental, harmonics = harmonic_amplitudes(time, out, F0, PERIODS)
     return [
         ("thd_db", thd_db(time, out, F0, PERIODS)),
+        ("hd2_db", float(20 * np.log10(harmonics[0] / fundamental))),
         ("fund_mv", fundamental * 1e3),
     ]
 

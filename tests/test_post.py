@@ -27,8 +27,9 @@ TAU = 0.1
 FIGURES = {
     "ac": {"fc_hz", "flow_hz", "fhigh_hz", "peak_00_db", "gain_00_db", "step_01_db", "step_10_db", "step_11_db",
            "op_fallbacks"},
-    "thd": {"thd_db", "fund_mv"},
+    "thd": {"thd_db", "hd2_db", "fund_mv"},
     "tran": {"gain_db", "reject_db"},
+    "tranfd": {"gain_db", "reject_db", "gain_11_db", "cm_step_mv"},
     "startup": {"settle_ms", "final_gain_db"},
     "noise": {"noise_uv"},
     "headroom": {f"{kind}_{code}_{unit}" for code in ("01", "10", "11")
@@ -38,6 +39,7 @@ FILES = {
     "ac": [f"ac_{code}.raw" for code in CODES],
     "thd": ["thd.raw"],
     "tran": ["tran.raw"],
+    "tranfd": ["tran.raw"],
     "startup": ["startup.raw"],
     "noise": ["noise.raw"],
     "headroom": [f"headroom_{code}.raw" for code in ("01", "10", "11")],
@@ -147,6 +149,7 @@ def test_ac(signoff):
 def test_thd(signoff):
     found = figures("thd", signoff)
     assert found["thd_db"] == pytest.approx(20 * np.log10(np.hypot(0.005, 0.0025) / 0.5), abs=0.5)
+    assert found["hd2_db"] == pytest.approx(20 * np.log10(0.005 / 0.5), abs=0.1)
     assert found["fund_mv"] == pytest.approx(500.0, rel=0.005)
 
 

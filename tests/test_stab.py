@@ -73,7 +73,7 @@ def write_loop(folder, name, loop, frequency):
 @pytest.mark.parametrize("worst", ["gm2", "vpr2"])
 def test_worst_of_seven(tmp_path, worst):
     frequency = np.logspace(-2, 5, 141)
-    for name in LOOPS:
+    for name in LOOPS["stab"]:
         pole_hz = 30.0 if name == worst else 1e4
         write_loop(tmp_path, name, two_pole(frequency, 40.0, pole_hz), frequency)
     figures = dict(measure(tmp_path))
@@ -82,13 +82,13 @@ def test_worst_of_seven(tmp_path, worst):
     expected = 90 - np.degrees(np.arctan(figures[f"fu_{worst}_hz"] / 30.0))
     assert figures["pm_deg"] == pytest.approx(expected, abs=1.0)
     assert figures["pm_deg"] < 60
-    others = [figures[f"pm_{name}_deg"] for name in LOOPS if name != worst]
+    others = [figures[f"pm_{name}_deg"] for name in LOOPS["stab"] if name != worst]
     assert min(others) > 85
 
 
 def test_missing_bias_loop_fails(tmp_path):
     frequency = np.logspace(-2, 5, 141)
-    for name in LOOPS[:-1]:
+    for name in LOOPS["stab"][:-1]:
         write_loop(tmp_path, name, two_pole(frequency, 40.0, 1e4), frequency)
     with pytest.raises(MeasureError, match="stab_vpr2_v.raw"):
         measure(tmp_path)
