@@ -537,3 +537,63 @@ edge. At 10 Hz with 2 ms steps this moved a synthetic walk by 0.036 mV and
 the walk bench's own figures by up to 0.04 mV (its raw files of the
 clean-clone run, measured both ways). The window's edges are now interpolated, and a test puts both edges
 between two steps.
+
+Fully differential gain stage: floating sink gates
+--------------------------------------------------
+The first netlist of issel_gmswfd held 22 nets named net1 to net22, one
+on each gate of the OUT sinks, cascodes and group switches: their labels
+sat 20 units beside the gate pins with no wire to them, so xschem left
+every gate floating and exited with code 10. The gates are now wired to
+their labels, and the netlist holds no unnamed net.
+
+CMFB sinks ratioed by width
+---------------------------
+The first issel_cmfb took three quarters of the node current in an nfet
+3/20 beside a 12/20 bias diode, and the first issel_gmswfd sank each gain
+unit in a 12/20. The 3/20 carried 1.20 nA instead of 1.41 nA (ota bench,
+typical, schematic), because the kit's models are binned by width and
+current does not scale with W across bins. The CMFB then steered 0.68 nA
+instead of 0.47 nA, its sense sat 31 mV off VCM, and the gain stage's
+switched sinks would have been off by the same share at code 11, more than
+the OUT loop can steer. Every sink is now the same nfet 4/20 unit, with two
+bias lines in issel_biasfd: VBN, three units on one 5.56 nA bias unit
+(1.85 nA each, the filter unit, three to a gain unit of issel_gmswfd), and
+VBF, four units on one (1.39 nA each, the fixed part of a CMFB sink). The
+steered sink and the Y diode are likewise one and four nfet 1/8. OUT's
+common mode then read 1.5 mV off VCM at typical in the ota bench.
+
+CMFB sense tails by stacking
+----------------------------
+Three pfet 1.5/6 in series on the bias line were to carry a third of the
+5.56 nA bias unit. They carried about 2.45 nA at typical, since a stack in
+weak inversion carries more than its length ratio, so the Y side balanced
+short of the nominal steered current and the common mode sat 20 mV under
+VCM. Four in series carry about 1.9 nA, and the pair's common mode sits
+within 5 mV of VCM at the three corners (ota bench, schematic).
+
+OUT sinks that stopped while disabled
+-------------------------------------
+issel_gmswfd first switched each OUT sink group by a series nfet under its
+cascode. A disabled group's bottom drains fell to VSS and its cascode
+source floated up to 0.41 V. At each turn-on the bottom drains rose again,
+their gate-drain charge lifted VBL by 30 mV for every enabled group, and
+OUT's common mode fell 364 mV for about half a millisecond at the step from
+code 00 to 11 (tran bench, typical, schematic), with both outputs near
+0.1 V. The groups now steer at their cascode drains, into OUT when enabled
+and from VDD when disabled, so the bottom units and cascodes never stop.
+The same step moves OUT's common mode 19.5 mV. A disabled group draws its
+current from VDD, which raises the power at code 01 from 0.93 to 1.03 uW
+(power bench, typical).
+
+Flops losing their state at the fast corner
+-------------------------------------------
+In the first fd tran runs at ff, 70 C, 1.8 V the code 11 loaded and was
+lost again within a clock period, and the flops of issel_ctrl fell to 0 at
+falling clock edges with RST_N high. The logic alone in the same deck lost
+code 01 the same way. ngspice bounds the truncation error of a capacitor by
+its charge against chgtol, 10 fC by default, and a latch node of the kit's
+flops holds a few fC, so their error went unchecked at the long steps
+between edges. With chgtol at 0.1 fC (or reltol at 1e-4) every code loads
+and holds, and the bench's CPU time is unchanged. The fd tran bench sets
+chgtol, and issel's tran bench, which passes at every corner, was not
+changed.

@@ -32,7 +32,7 @@ OPENINGS = {
     ),
     # common-mode loop of the node pair NP and NN, at its sense gates
     "issel_cmfb": Opening(
-        gates={"xsp": ("np", "snp"), "xsn": ("nn", "snn")},
+        gates={"xa1": ("np", "snp"), "xb1": ("nn", "snn")},
         inside=("snp", "snn"),
     ),
 }

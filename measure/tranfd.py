@@ -45,6 +45,9 @@ def measure(folder):
         ("gain_db", at_01[0]),
         ("reject_db", at_01[0] - at_01[1]),
         ("gain_11_db", at_11[0]),
+        # the code step from 01 to 11 is 12 dB, read in one run so that the
+        # filter's own gain error cancels
+        ("step_01_11_db", at_11[0] - at_01[0]),
         ("cm_step_mv", float(np.max(np.abs(cm[after] - vcm[after]))) * 1e3),
     ]
 

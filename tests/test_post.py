@@ -29,7 +29,7 @@ FIGURES = {
            "op_fallbacks"},
     "thd": {"thd_db", "hd2_db", "fund_mv"},
     "tran": {"gain_db", "reject_db"},
-    "tranfd": {"gain_db", "reject_db", "gain_11_db", "cm_step_mv"},
+    "tranfd": {"gain_db", "reject_db", "gain_11_db", "step_01_11_db", "cm_step_mv"},
     "startup": {"settle_ms", "final_gain_db"},
     "noise": {"noise_uv"},
     "headroom": {f"{kind}_{code}_{unit}" for code in ("01", "10", "11")

@@ -43,6 +43,7 @@ def test_gains_before_and_after_the_step(tmp_path):
     assert found["gain_db"] == pytest.approx(GAIN_01_DB, abs=0.05)
     assert found["reject_db"] == pytest.approx(GAIN_01_DB - REJECT_GAIN_DB, abs=0.2)
     assert found["gain_11_db"] == pytest.approx(GAIN_11_DB, abs=0.05)
+    assert found["step_01_11_db"] == pytest.approx(GAIN_11_DB - GAIN_01_DB, abs=0.1)
     assert found["cm_step_mv"] == pytest.approx(1e3 * CM_BUMP_V, rel=0.05)
 
 

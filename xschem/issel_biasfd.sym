@@ -21,12 +21,9 @@ T {IREF} -115 -24 0 0 0.2 0.2 {}
 B 5 -142.5 -2.5 -137.5 2.5 {name=VBNC dir=in}
 L 4 -140 0 -120 0 {}
 T {VBNC} -115 -4 0 0 0.2 0.2 {}
-B 5 137.5 -22.5 142.5 -17.5 {name=VBN dir=out}
+B 5 137.5 -22.5 142.5 -17.5 {name=VBF dir=out}
 L 4 120 -20 140 -20 {}
-T {VBN} 115 -24 0 1 0.2 0.2 {}
-B 5 137.5 -2.5 142.5 2.5 {name=VBF dir=out}
-L 4 120 0 140 0 {}
-T {VBF} 115 -4 0 1 0.2 0.2 {}
+T {VBF} 115 -24 0 1 0.2 0.2 {}
 T {VDD} 0 -55 0 0 0.2 0.2 {hcenter=true}
 T {VSS} 0 65 0 0 0.2 0.2 {hcenter=true}
 T {@symname} 0 20 0 0 0.25 0.25 {hcenter=true}

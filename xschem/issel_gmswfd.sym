@@ -19,7 +19,6 @@ L 4 -140 -20 -120 -20 {}
 L 4 -140 0 -120 0 {}
 L 4 -140 20 -120 20 {}
 L 4 -140 40 -120 40 {}
-L 4 -140 60 -120 60 {}
 L 4 -140 80 -120 80 {}
 L 4 -140 100 -120 100 {}
 L 4 -140 120 -120 120 {}
@@ -36,7 +35,6 @@ B 5 -142.5 -42.5 -137.5 -37.5 {name=INN dir=in}
 B 5 -142.5 -22.5 -137.5 -17.5 {name=VCM dir=in}
 B 5 -142.5 17.5 -137.5 22.5 {name=VBPC dir=in}
 B 5 -142.5 37.5 -137.5 42.5 {name=VBNC dir=in}
-B 5 -142.5 57.5 -137.5 62.5 {name=VBN dir=in}
 B 5 -142.5 77.5 -137.5 82.5 {name=VPR dir=in}
 B 5 -142.5 97.5 -137.5 102.5 {name=VPR2 dir=in}
 B 5 -142.5 117.5 -137.5 122.5 {name=RST_N dir=in}
@@ -53,7 +51,6 @@ T {VCM} -115 -26 0 0 0.2 0.2 {}
 T {TAIL} -115 -6 0 0 0.2 0.2 {}
 T {VBPC} -115 14 0 0 0.2 0.2 {}
 T {VBNC} -115 34 0 0 0.2 0.2 {}
-T {VBN} -115 54 0 0 0.2 0.2 {}
 T {VPR} -115 74 0 0 0.2 0.2 {}
 T {VPR2} -115 94 0 0 0.2 0.2 {}
 T {RST_N} -115 114 0 0 0.2 0.2 {}

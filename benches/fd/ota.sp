@@ -10,7 +10,7 @@ RIREF iref 0 1G
 CIREF iref 0 0.2p
 
 XBIAS vdd 0 iref vcm t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vbpc vbnc vpr vpr2 issel_bias
-XBIASFD vdd 0 iref vbnc vbn vbf issel_biasfd
+XBIASFD vdd 0 iref vbnc vbf issel_biasfd
 
 * input through the source impedance
 VIN ins vcms dc 0 ac 1
@@ -19,7 +19,7 @@ RIN ins inp 10k
 * the differential loop is closed at DC through LF, from OUTP to INN, and
 * opened in AC by CF and the output shorts; the load's CMFB holds OUTN
 XDUT vdd 0 t1 inp inn vcm vbpc vpr vpr2 vdd outp outn issel_otafd
-XLOAD vdd 0 iref vbf vbnc vcm outp outn issel_cmfb m=1
+XLOAD vdd 0 iref vbf vbnc vcm outp outn issel_cmfb
 LF outp inn 1e12
 CF inn vcm 1
 VSCP outp scp dc 0 ac 0

@@ -11,33 +11,41 @@ RIREF iref 0 1G
 CIREF iref 0 0.2p
 
 XBIAS vdd 0 iref vcm t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vbpc vbnc vpr vpr2 issel_bias
-XBIASFD vdd 0 iref vbnc vbn ct0 ct1 ct2 ct3 ct4 issel_biasfd
+XBIASFD vdd 0 iref vbnc vbf issel_biasfd
 
 RINP vcms inp 10k
 RINN vcms inn 10k
 
 * spice/issel_biquadfd.spice with gm2 and gm4 fed back from the pairs B1 and
 * B2, so that probes can open both loops
-.subckt stab_biquadfd VDD VSS T1 T2 T3 T4 CTB CTL VBPC VBNC VBN VPR VPR2 RST_N INP INN VCM BPP BPN LPP LPN B1P B1N B2P B2N bpunits=3
+.subckt stab_biquadfd VDD VSS T1 T2 T3 T4 VBP VBPC VBNC VBF VPR VPR2 RST_N INP INN VCM BPP BPN LPP LPN B1P B1N B2P B2N
 XGM1 VDD VSS T1 INP INN VCM VBPC VPR VPR2 RST_N BPP BPN issel_otafd
 XGM2 VDD VSS T2 B1N B1P VCM VBPC VPR VPR2 RST_N BPP BPN issel_otafd
 XGM3 VDD VSS T3 BPP BPN VCM VBPC VPR VPR2 RST_N LPP LPN issel_otafd
 XGM4 VDD VSS T4 B2N B2P VCM VBPC VPR VPR2 RST_N BPP BPN issel_otafd
-XCMB VDD VSS CTB VBN VBNC VCM BPP BPN issel_cmfb units={bpunits}
-XCML VDD VSS CTL VBN VBNC VCM LPP LPN issel_cmfb units=1
+XCMB1 VDD VSS VBP VBF VBNC VCM BPP BPN issel_cmfb
+XCMB2 VDD VSS VBP VBF VBNC VCM BPP BPN issel_cmfb
+XCMB3 VDD VSS VBP VBF VBNC VCM BPP BPN issel_cmfb
+XCML VDD VSS VBP VBF VBNC VCM LPP LPN issel_cmfb
 XCAPS BPP BPN LPP LPN VSS issel_biquad_capsfd
 .ends
 
 * the filter as in spice/issel_corefd.spice, with the second input transconductor
-XBQ1 vdd 0 t0 t1 t2 t3 ct0 ct1 vbpc vbnc vbn vpr vpr2 vdd inp inn vcm bp1p bp1n lp1p lp1n b1p b1n b2p b2n stab_biquadfd bpunits=4
+XBQ1 vdd 0 t0 t1 t2 t3 iref vbpc vbnc vbf vpr vpr2 vdd inp inn vcm bp1p bp1n lp1p lp1n b1p b1n b2p b2n stab_biquadfd
 XGM1B vdd 0 t0 inp inn vcm vbpc vpr vpr2 vdd bp1p bp1n issel_otafd
-XBQ2 vdd 0 t4 t5 t6 t7 ct2 ct3 vbpc vbnc vbn vpr vpr2 vdd bp1p bp1n vcm bp2p bp2n lp2p lp2n b3p b3n b4p b4n stab_biquadfd bpunits=3
+XCMB1B vdd 0 iref vbf vbnc vcm bp1p bp1n issel_cmfb
+XBQ2 vdd 0 t4 t5 t6 t7 iref vbpc vbnc vbf vpr vpr2 vdd bp1p bp1n vcm bp2p bp2n lp2p lp2n b3p b3n b4p b4n stab_biquadfd
 
 * gain stage at code 00, both loads fed back through probe pair 5
-XSW vdd 0 t8 bp2p bp2n vcm vbpc vbnc vbn vpr vpr2 vdd outp outn 0 0 0 issel_gmswfd
+XSW vdd 0 t8 bp2p bp2n vcm vbpc vbnc vpr vpr2 vdd outp outn 0 0 0 issel_gmswfd
 XLD1 vdd 0 t9 b5n b5p vcm vbpc vpr vpr2 vdd outp outn issel_otafd
 XLD2 vdd 0 t9 b5n b5p vcm vbpc vpr vpr2 vdd outp outn issel_otafd
-XCMO vdd 0 ct4 vbn vbnc vcm outp outn issel_cmfb units=6
+XCMO1 vdd 0 iref vbf vbnc vcm outp outn issel_cmfb
+XCMO2 vdd 0 iref vbf vbnc vcm outp outn issel_cmfb
+XCMO3 vdd 0 iref vbf vbnc vcm outp outn issel_cmfb
+XCMO4 vdd 0 iref vbf vbnc vcm outp outn issel_cmfb
+XCMO5 vdd 0 iref vbf vbnc vcm outp outn issel_cmfb
+XCMO6 vdd 0 iref vbf vbnc vcm outp outn issel_cmfb
 CLP outp 0 2p
 CLN outn 0 2p
 
@@ -73,26 +81,48 @@ II7 0 xbias.rdf2 dc 0 ac 0
 
 * common-mode loops, closed again by the probes in the run's copy of
 * issel_cmfb, whose sense gates sit on SNP and SNN
-VI8P bp1p xbq1.xcmb.snp dc 0 ac 0
-VI8N bp1n xbq1.xcmb.snn dc 0 ac 0
-II8P 0 xbq1.xcmb.snp dc 0 ac 0
-II8N 0 xbq1.xcmb.snn dc 0 ac 0
+VI8P bp1p xbq1.xcmb1.snp dc 0 ac 0
+VI8N bp1n xbq1.xcmb1.snn dc 0 ac 0
+II8P 0 xbq1.xcmb1.snp dc 0 ac 0
+II8N 0 xbq1.xcmb1.snn dc 0 ac 0
 VI9P lp1p xbq1.xcml.snp dc 0 ac 0
 VI9N lp1n xbq1.xcml.snn dc 0 ac 0
 II9P 0 xbq1.xcml.snp dc 0 ac 0
 II9N 0 xbq1.xcml.snn dc 0 ac 0
-VI10P bp2p xbq2.xcmb.snp dc 0 ac 0
-VI10N bp2n xbq2.xcmb.snn dc 0 ac 0
-II10P 0 xbq2.xcmb.snp dc 0 ac 0
-II10N 0 xbq2.xcmb.snn dc 0 ac 0
+VI10P bp2p xbq2.xcmb1.snp dc 0 ac 0
+VI10N bp2n xbq2.xcmb1.snn dc 0 ac 0
+II10P 0 xbq2.xcmb1.snp dc 0 ac 0
+II10N 0 xbq2.xcmb1.snn dc 0 ac 0
 VI11P lp2p xbq2.xcml.snp dc 0 ac 0
 VI11N lp2n xbq2.xcml.snn dc 0 ac 0
 II11P 0 xbq2.xcml.snp dc 0 ac 0
 II11N 0 xbq2.xcml.snn dc 0 ac 0
-VI12P outp xcmo.snp dc 0 ac 0
-VI12N outn xcmo.snn dc 0 ac 0
-II12P 0 xcmo.snp dc 0 ac 0
-II12N 0 xcmo.snn dc 0 ac 0
+VI12P outp xcmo1.snp dc 0 ac 0
+VI12N outn xcmo1.snn dc 0 ac 0
+II12P 0 xcmo1.snp dc 0 ac 0
+II12N 0 xcmo1.snn dc 0 ac 0
+
+* the sense gates of every unit of a loop, tied to those of its first unit
+VTxbq1_xcmb2_snp xbq1.xcmb1.snp xbq1.xcmb2.snp dc 0
+VTxbq1_xcmb2_snn xbq1.xcmb1.snn xbq1.xcmb2.snn dc 0
+VTxbq1_xcmb3_snp xbq1.xcmb1.snp xbq1.xcmb3.snp dc 0
+VTxbq1_xcmb3_snn xbq1.xcmb1.snn xbq1.xcmb3.snn dc 0
+VTxcmb1b_snp xbq1.xcmb1.snp xcmb1b.snp dc 0
+VTxcmb1b_snn xbq1.xcmb1.snn xcmb1b.snn dc 0
+VTxbq2_xcmb2_snp xbq2.xcmb1.snp xbq2.xcmb2.snp dc 0
+VTxbq2_xcmb2_snn xbq2.xcmb1.snn xbq2.xcmb2.snn dc 0
+VTxbq2_xcmb3_snp xbq2.xcmb1.snp xbq2.xcmb3.snp dc 0
+VTxbq2_xcmb3_snn xbq2.xcmb1.snn xbq2.xcmb3.snn dc 0
+VTxcmo2_snp xcmo1.snp xcmo2.snp dc 0
+VTxcmo2_snn xcmo1.snn xcmo2.snn dc 0
+VTxcmo3_snp xcmo1.snp xcmo3.snp dc 0
+VTxcmo3_snn xcmo1.snn xcmo3.snn dc 0
+VTxcmo4_snp xcmo1.snp xcmo4.snp dc 0
+VTxcmo4_snn xcmo1.snn xcmo4.snn dc 0
+VTxcmo5_snp xcmo1.snp xcmo5.snp dc 0
+VTxcmo5_snn xcmo1.snn xcmo5.snn dc 0
+VTxcmo6_snp xcmo1.snp xcmo6.snp dc 0
+VTxcmo6_snn xcmo1.snn xcmo6.snn dc 0
 
 .option klu
 
@@ -128,13 +158,16 @@ if worst > 0.15
   quit 1
 end
 
-* differential loops, half the injection on each wire
+* differential loops, half the injection on each wire; a difference of two
+* node voltages is untyped, so each vector takes its type before it is written
 alter vi1p acmag=0.5
 alter vi1n acmag=0.5
 ac dec 20 0.01 100k
 let va = v(bp1p) - v(bp1n)
 let vb = v(b1p) - v(b1n)
 let ivi = i(vi1p) - i(vi1n)
+settype voltage va vb
+settype current ivi
 write stabfd_gm2_v.raw va vb ivi
 alter vi1p acmag=0
 alter vi1n acmag=0
@@ -144,6 +177,8 @@ ac dec 20 0.01 100k
 let va = v(bp1p) - v(bp1n)
 let vb = v(b1p) - v(b1n)
 let ivi = i(vi1p) - i(vi1n)
+settype voltage va vb
+settype current ivi
 write stabfd_gm2_i.raw va vb ivi
 alter ii1p acmag=0
 alter ii1n acmag=0
@@ -154,6 +189,8 @@ ac dec 20 0.01 100k
 let va = v(lp1p) - v(lp1n)
 let vb = v(b2p) - v(b2n)
 let ivi = i(vi2p) - i(vi2n)
+settype voltage va vb
+settype current ivi
 write stabfd_twoint_v.raw va vb ivi
 alter vi2p acmag=0
 alter vi2n acmag=0
@@ -163,6 +200,8 @@ ac dec 20 0.01 100k
 let va = v(lp1p) - v(lp1n)
 let vb = v(b2p) - v(b2n)
 let ivi = i(vi2p) - i(vi2n)
+settype voltage va vb
+settype current ivi
 write stabfd_twoint_i.raw va vb ivi
 alter ii2p acmag=0
 alter ii2n acmag=0
@@ -173,6 +212,8 @@ ac dec 20 0.01 100k
 let va = v(bp2p) - v(bp2n)
 let vb = v(b3p) - v(b3n)
 let ivi = i(vi3p) - i(vi3n)
+settype voltage va vb
+settype current ivi
 write stabfd_gm2_2_v.raw va vb ivi
 alter vi3p acmag=0
 alter vi3n acmag=0
@@ -182,6 +223,8 @@ ac dec 20 0.01 100k
 let va = v(bp2p) - v(bp2n)
 let vb = v(b3p) - v(b3n)
 let ivi = i(vi3p) - i(vi3n)
+settype voltage va vb
+settype current ivi
 write stabfd_gm2_2_i.raw va vb ivi
 alter ii3p acmag=0
 alter ii3n acmag=0
@@ -192,6 +235,8 @@ ac dec 20 0.01 100k
 let va = v(lp2p) - v(lp2n)
 let vb = v(b4p) - v(b4n)
 let ivi = i(vi4p) - i(vi4n)
+settype voltage va vb
+settype current ivi
 write stabfd_twoint_2_v.raw va vb ivi
 alter vi4p acmag=0
 alter vi4n acmag=0
@@ -201,6 +246,8 @@ ac dec 20 0.01 100k
 let va = v(lp2p) - v(lp2n)
 let vb = v(b4p) - v(b4n)
 let ivi = i(vi4p) - i(vi4n)
+settype voltage va vb
+settype current ivi
 write stabfd_twoint_2_i.raw va vb ivi
 alter ii4p acmag=0
 alter ii4n acmag=0
@@ -211,6 +258,8 @@ ac dec 20 0.01 100k
 let va = v(outp) - v(outn)
 let vb = v(b5p) - v(b5n)
 let ivi = i(vi5p) - i(vi5n)
+settype voltage va vb
+settype current ivi
 write stabfd_load_v.raw va vb ivi
 alter vi5p acmag=0
 alter vi5n acmag=0
@@ -220,6 +269,8 @@ ac dec 20 0.01 100k
 let va = v(outp) - v(outn)
 let vb = v(b5p) - v(b5n)
 let ivi = i(vi5p) - i(vi5n)
+settype voltage va vb
+settype current ivi
 write stabfd_load_i.raw va vb ivi
 alter ii5p acmag=0
 alter ii5n acmag=0
@@ -230,6 +281,8 @@ ac dec 20 0.01 100k
 let va = v(xbias.rd)
 let vb = v(xbias.rdf)
 let ivi = i(vi6)
+settype voltage va vb
+settype current ivi
 write stabfd_vpr_v.raw va vb ivi
 alter vi6 acmag=0
 alter ii6 acmag=1
@@ -237,6 +290,8 @@ ac dec 20 0.01 100k
 let va = v(xbias.rd)
 let vb = v(xbias.rdf)
 let ivi = i(vi6)
+settype voltage va vb
+settype current ivi
 write stabfd_vpr_i.raw va vb ivi
 alter ii6 acmag=0
 
@@ -245,6 +300,8 @@ ac dec 20 0.01 100k
 let va = v(xbias.rd2)
 let vb = v(xbias.rdf2)
 let ivi = i(vi7)
+settype voltage va vb
+settype current ivi
 write stabfd_vpr2_v.raw va vb ivi
 alter vi7 acmag=0
 alter ii7 acmag=1
@@ -252,6 +309,8 @@ ac dec 20 0.01 100k
 let va = v(xbias.rd2)
 let vb = v(xbias.rdf2)
 let ivi = i(vi7)
+settype voltage va vb
+settype current ivi
 write stabfd_vpr2_i.raw va vb ivi
 alter ii7 acmag=0
 
@@ -260,8 +319,10 @@ alter vi8p acmag=1
 alter vi8n acmag=1
 ac dec 20 0.01 100k
 let va = (v(bp1p) + v(bp1n)) / 2
-let vb = (v(xbq1.xcmb.snp) + v(xbq1.xcmb.snn)) / 2
+let vb = (v(xbq1.xcmb1.snp) + v(xbq1.xcmb1.snn)) / 2
 let ivi = (i(vi8p) + i(vi8n)) / 2
+settype voltage va vb
+settype current ivi
 write stabfd_cm_bp1_v.raw va vb ivi
 alter vi8p acmag=0
 alter vi8n acmag=0
@@ -269,8 +330,10 @@ alter ii8p acmag=1
 alter ii8n acmag=1
 ac dec 20 0.01 100k
 let va = (v(bp1p) + v(bp1n)) / 2
-let vb = (v(xbq1.xcmb.snp) + v(xbq1.xcmb.snn)) / 2
+let vb = (v(xbq1.xcmb1.snp) + v(xbq1.xcmb1.snn)) / 2
 let ivi = (i(vi8p) + i(vi8n)) / 2
+settype voltage va vb
+settype current ivi
 write stabfd_cm_bp1_i.raw va vb ivi
 alter ii8p acmag=0
 alter ii8n acmag=0
@@ -281,6 +344,8 @@ ac dec 20 0.01 100k
 let va = (v(lp1p) + v(lp1n)) / 2
 let vb = (v(xbq1.xcml.snp) + v(xbq1.xcml.snn)) / 2
 let ivi = (i(vi9p) + i(vi9n)) / 2
+settype voltage va vb
+settype current ivi
 write stabfd_cm_lp1_v.raw va vb ivi
 alter vi9p acmag=0
 alter vi9n acmag=0
@@ -290,6 +355,8 @@ ac dec 20 0.01 100k
 let va = (v(lp1p) + v(lp1n)) / 2
 let vb = (v(xbq1.xcml.snp) + v(xbq1.xcml.snn)) / 2
 let ivi = (i(vi9p) + i(vi9n)) / 2
+settype voltage va vb
+settype current ivi
 write stabfd_cm_lp1_i.raw va vb ivi
 alter ii9p acmag=0
 alter ii9n acmag=0
@@ -298,8 +365,10 @@ alter vi10p acmag=1
 alter vi10n acmag=1
 ac dec 20 0.01 100k
 let va = (v(bp2p) + v(bp2n)) / 2
-let vb = (v(xbq2.xcmb.snp) + v(xbq2.xcmb.snn)) / 2
+let vb = (v(xbq2.xcmb1.snp) + v(xbq2.xcmb1.snn)) / 2
 let ivi = (i(vi10p) + i(vi10n)) / 2
+settype voltage va vb
+settype current ivi
 write stabfd_cm_bp2_v.raw va vb ivi
 alter vi10p acmag=0
 alter vi10n acmag=0
@@ -307,8 +376,10 @@ alter ii10p acmag=1
 alter ii10n acmag=1
 ac dec 20 0.01 100k
 let va = (v(bp2p) + v(bp2n)) / 2
-let vb = (v(xbq2.xcmb.snp) + v(xbq2.xcmb.snn)) / 2
+let vb = (v(xbq2.xcmb1.snp) + v(xbq2.xcmb1.snn)) / 2
 let ivi = (i(vi10p) + i(vi10n)) / 2
+settype voltage va vb
+settype current ivi
 write stabfd_cm_bp2_i.raw va vb ivi
 alter ii10p acmag=0
 alter ii10n acmag=0
@@ -319,6 +390,8 @@ ac dec 20 0.01 100k
 let va = (v(lp2p) + v(lp2n)) / 2
 let vb = (v(xbq2.xcml.snp) + v(xbq2.xcml.snn)) / 2
 let ivi = (i(vi11p) + i(vi11n)) / 2
+settype voltage va vb
+settype current ivi
 write stabfd_cm_lp2_v.raw va vb ivi
 alter vi11p acmag=0
 alter vi11n acmag=0
@@ -328,6 +401,8 @@ ac dec 20 0.01 100k
 let va = (v(lp2p) + v(lp2n)) / 2
 let vb = (v(xbq2.xcml.snp) + v(xbq2.xcml.snn)) / 2
 let ivi = (i(vi11p) + i(vi11n)) / 2
+settype voltage va vb
+settype current ivi
 write stabfd_cm_lp2_i.raw va vb ivi
 alter ii11p acmag=0
 alter ii11n acmag=0
@@ -336,8 +411,10 @@ alter vi12p acmag=1
 alter vi12n acmag=1
 ac dec 20 0.01 100k
 let va = (v(outp) + v(outn)) / 2
-let vb = (v(xcmo.snp) + v(xcmo.snn)) / 2
+let vb = (v(xcmo1.snp) + v(xcmo1.snn)) / 2
 let ivi = (i(vi12p) + i(vi12n)) / 2
+settype voltage va vb
+settype current ivi
 write stabfd_cm_out_v.raw va vb ivi
 alter vi12p acmag=0
 alter vi12n acmag=0
@@ -345,8 +422,10 @@ alter ii12p acmag=1
 alter ii12n acmag=1
 ac dec 20 0.01 100k
 let va = (v(outp) + v(outn)) / 2
-let vb = (v(xcmo.snp) + v(xcmo.snn)) / 2
+let vb = (v(xcmo1.snp) + v(xcmo1.snn)) / 2
 let ivi = (i(vi12p) + i(vi12n)) / 2
+settype voltage va vb
+settype current ivi
 write stabfd_cm_out_i.raw va vb ivi
 alter ii12p acmag=0
 alter ii12n acmag=0

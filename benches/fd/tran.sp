@@ -49,8 +49,11 @@ EIN in vcm inp inn 1
 ECM outcm 0 outp 0 0.5
 ECM2 cm outcm outn 0 0.5
 
-* the logic switches under gear, as in issel's bench
-.option method=gear
+* the logic switches under gear, as in issel's bench; a latch node of the
+* kit's flops holds a few fC, under ngspice's default chgtol of 10 fC, and at
+* the fast corner the flops lost their state at a clock edge unless chgtol
+* is set below it
+.option method=gear chgtol=1e-16
 .include benches/floating_wells.inc
 
 .control
