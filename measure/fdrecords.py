@@ -57,13 +57,20 @@ def hd2(rows, samples):
 
 
 def cm(rows, samples):
-    lines = ["row  common-mode shift (V)  lowest  highest"]
+    # one line a sample, one column a row at each common-mode shift
+    found = {name: values(rows, name, samples) for name in CM_ROWS}
+    columns = []
     for name in CM_ROWS:
-        found = values(rows, name, samples)
-        for shift in sorted({key[0] for key in found}, key=lambda value: (value is None, value)):
-            picked = [value for key, value in found.items() if key[0] == shift]
-            label = "nominal" if shift is None else f"{shift:+g}"
-            lines.append(f"{name}  {label}  {min(picked):.3f}  {max(picked):.3f}")
+        shifts = sorted({key[0] for key in found[name]}, key=lambda value: (value is None, value))
+        columns += [(name, shift) for shift in shifts]
+    labels = [f"{name} {'nominal' if shift is None else f'{shift * 1e3:+g} mV'}" for name, shift in columns]
+    lines = ["sample  " + "  ".join(labels)]
+    for sample in range(1, samples + 1):
+        figures = [f"{found[name][(shift, sample)]:{len(label)}.2f}" for (name, shift), label in zip(columns, labels)]
+        lines.append(f"{sample:6d}  " + "  ".join(figures))
+    for (name, shift), label in zip(columns, labels):
+        picked = [found[name][(shift, sample)] for sample in range(1, samples + 1)]
+        lines.append(f"{label}: {min(picked):.2f} to {max(picked):.2f}")
     return lines
 
 

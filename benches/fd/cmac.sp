@@ -47,7 +47,7 @@ EIN in vcm inp inn 1
 .include benches/floating_wells.inc
 
 .control
-save v(out) v(in) v(outp) v(outn) v(xdut.bp1p) v(xdut.bp1n) v(xdut.bp2p) v(xdut.bp2n)
+save v(out) v(in) v(outp) v(outn) v(xdut.bp1p) v(xdut.bp1n) v(xdut.bp2p) v(xdut.bp2n) v(cmin) v(vcms)
 let supply = @vsup[dc]
 let sweeps = 0
 foreach code 00 01 10 11
@@ -96,7 +96,8 @@ alter vs1 dc = 0
 alter vs2 dc = 0
 alter vin acmag = 0
 alter vshift acmag = 1
-ac lin 2 26.5 50
+* a linear sweep of two points returns the first alone, so three are asked for
+ac lin 3 26.5 50
 let cm_in = v(cmin) - v(vcms)
 write cm.raw v(out) cm_in
 .endc
