@@ -13,7 +13,7 @@ C {devices/ipin.sym} -400 -50 0 0 {name=p6 lab=VCM}
 C {devices/iopin.sym} -400 -20 0 0 {name=p7 lab=NP}
 C {devices/iopin.sym} -400 10 0 0 {name=p8 lab=NN}
 T {issel_cmfb: one filter unit (1.85 nA a side) of the sinks and common-mode loop of a node pair;
-a pair fed by n output units takes n of these in parallel (m = n), so sinks, sense and loop scale together.
+a pair fed by n output units takes n instances of this cell side by side, so sinks, sense and loop scale together.
 Every ratio is a count of equal devices: the kit bins its models by width, and current does not scale with W} -400 -380 0 0 0.3 0.3 {}
 T {sense tails: four pfet 1.5/6 on VBP in series, a bias unit of issel_bias at four times its length
 (three gave 2.45 nA at tt, since a stack carries more than its length ratio in weak inversion): about 1.9 nA each, one filter unit, so the sense costs what it steers} 0 -280 0 0 0.3 0.3 {}
