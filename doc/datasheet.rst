@@ -330,7 +330,7 @@ that keeps THD at -38 dB or lower at both corners at 1.35 V is therefore:
      - 14 mV
 
 The last column holds until the fast corner's distortion at low supply is
-mended; the case stands in ``signoff/pending`` as thd_fast_low_supply.
+mended; the case stands in ``signoff/pending`` as issel:spec:thd_low_supply.
 
 Gain stage
 ----------
@@ -609,6 +609,158 @@ and 43.4 dB from the transistors' tran bench over 0.35 s (extracted, code
 01 loaded through issel_ctrl). HD3 of the tone reads -84.3 dBc, and the
 intermodulation products at 973.5 and 1026.5 Hz lie below -180 dBc.
 
+Fully differential version (issel_fd)
+-------------------------------------
+
+issel_fd is the same filter with every signal node doubled into a pair. It
+takes a bipolar lead on INP and INN, halves each node's swing for the same
+differential signal, and cancels the even harmonics of its halves to their
+matching. It shares issel_bias, issel_ctrl and the floating-gate front end
+with issel, and adds issel_otafd, issel_cmfb, issel_gmswfd and issel_biasfd
+(xschem/) and the levels issel_biquadfd, issel_biquad_capsfd, issel_gainfd,
+issel_corefd and issel_fd (spice/). Its figures come from schematics:
+issel_otafd is not drawn, and issel_fd.toml simulates every cell from its
+netlist. Figures are differential: a 75 mV peak at the input is 37.5 mV on
+each pin in opposite phase, and noise is referred to the differential input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Description
+   * - VDD, VSS, VCM, IREF, S1, S2, CLK, RST_N
+     - as issel
+     - as issel
+   * - INP, INN
+     - analog in
+     - the lead pair at VCM; the common mode may move 50 mV either way
+   * - OUTP, OUTN
+     - analog out
+     - differential output, common mode at VCM, up to 2 pF each
+
+issel_otafd is issel_ota's front end unchanged: CA and CB, the driven-well
+pseudo-resistors, the reset switches, the lvt pair units and their
+cascodes. The output unit of the P side sources into OUTN and that of the
+N side into OUTP, so a rise of INP over INN raises OUTP over OUTN, and its
+differential Gm, i(OUTP) - i(OUTN) over v(INP) - v(INN), is issel_ota's.
+It has no mirror and no sink: each node pair's sinks sit in issel_cmfb.
+
+issel_cmfb is one filter unit (1.85 nA a side, the current of one output
+unit) of a node pair's sinks and of the loop that holds the pair's common
+mode at VCM. A pair fed by n output units takes n instances side by side,
+so sinks, sense and loop scale together, and the instances of one pair form
+one loop. Every ratio in it is a count of equal devices, since the kit bins
+its models by width and current does not scale with W across the bins (see
+the failure notes). Its devices:
+
+* sense tails, four pfet 1.5/6 in series on issel_bias's master diode line
+  for each of two pairs, about 1.9 nA each;
+* two matched lvt pairs 1/2, A on NP and VCM and B on NN and VCM, the node
+  sides summed into X and the VCM sides into Y, so a differential swing
+  leaves X and Y unchanged for matched tanh pairs; the small gates load
+  each node with about 10 fF a unit;
+* X and Y diodes of four nfet 1/8 each;
+* steered sinks, two nfet 1/8 on Y a side, half of the unit at balance; the
+  loop moves them from 0 to twice that, so its range is bounded to half
+  of the unit either way;
+* fixed sinks, one nfet 4/20 on VBF a side at 0.93 nA, long for matching
+  between the two nodes, since their mismatch is a differential offset;
+* cascodes nfet 8/1 on VBNC, which keep each node's output resistance.
+
+The steered share, the part of the sense current on Y, is 0.5 at the
+centre of the range and 0 or 1 at its ends.
+
+issel_gmswfd has issel_gmsw's pair units, cascodes and steering, with the
+steered groups sourcing into OUTN and OUTP. The OUT pair carries the
+enabled units and the load's two, 3, 4, 6 and 10 unit currents at codes 00
+to 11, so its sinks are switched units in groups of 1, 1, 2 and 4 gain
+units (always on, EN0, EN1, EN2), three nfet 4/20 to a gain unit under
+cascodes of 24/1 per unit. The groups steer at their cascode drains: an
+enabled group sinks from OUT, a disabled one from VDD, so no bottom unit or
+cascode ever stops. The sinks copy the stage's own two dump units, which run
+into a local diode VBL of six nfet 4/20 under a 48/1 cascode, so the
+switched sinks follow this cell's unit current whatever the tails, and the
+CMFB steers only the mismatch between units of one cell.
+
+issel_biasfd makes VBF: two mirror units pfet 1.5/6 on IREF (11.1 nA) into
+twelve nfet 4/20 units under a 48/1 cascode, 0.93 nA a unit.
+
+The levels follow issel's. issel_biquadfd has four issel_otafd, three
+issel_cmfb instances on the band-pass pair (gm1, gm2 and gm4 source it) and
+one on the integrator pair; the second input transconductor of the first
+biquad brings one more on BP1. The gain stage's load is two issel_otafd in
+unity feedback with six instances on OUT, so the gain is n/2 as in issel.
+Five node pairs, five CM loops, fifteen instances in all.
+
+C1 and C2 are floating capacitors between the two nodes of a pair. In the
+differential half-circuit each node sees twice the floating capacitor plus
+its own loads, so each is half of issel's node total less that node's own
+loads (R24): C1 is two MIM units of 19.61 by 19.61 um and C2 22 units of 30
+by 30 um, half of issel's 4 and 44, with 30 fF of wiring on each node
+(spice/issel_biquad_capsfd.spice). The units alternate their plate order,
+so both nodes of a pair carry the same bottom plate. The common mode sees
+only each node's own capacitance, which sets the pole of its loop.
+
+The sign-off configuration ``signoff/issel_fd.toml`` includes the locked
+``signoff/issel_fd.limits.toml`` and runs issel's benches on issel_fd,
+driven differentially through 10 kohm on each pin and loaded with 2 pF on
+each output (benches/fd/): ac at the four codes with the mismatch rows,
+thd with hd2_db, noise referred to the differential input, ota of
+issel_otafd with one issel_cmfb as its load, power, tran with code 01
+loaded through the logic and a step of the pins from 00 to 11 while
+running, stab over the differential loops, the replica loops and the five
+CM loops, startup from every node at 0 V, reset, and cm, the operating
+points of issel_corefd at each code that print each pair's common mode and
+the steered share of each pair's CMFB. The README's table of issel_fd holds
+every figure of that run. In brief (schematic, typical unless stated): fc
+26.45 Hz (22.37 at slow, 31.88 at fast), gain_00 +0.43 dB, steps 6.01,
+12.02 and 18.01 dB, THD -59.3 dB and -55.0 dB at ff, 70 C, 1.35 V, Gm
+3.22 nA/V, noise 232 uV, power 1.03 uW, phase margin 79.5 deg at worst,
+start-up 103.8 ms, OUT's common mode within 4.5 mV of VCM at every code,
+corner and supply.
+
+.. list-table:: Changes from issel and from the plan in issel_fd
+   :header-rows: 1
+
+   * - Change
+     - Reason
+   * - Every sink ratio a count of equal devices: nfet 4/20 sink units,
+       nfet 1/8 for the CMFB's diodes and steered sinks, repeated
+       issel_cmfb instances instead of a multiplier
+     - The kit bins its models by width, and a 3/20 sink beside a 12/20
+       diode carried 1.20 nA instead of 1.41 nA (ota bench, schematic; see
+       the failure notes).
+   * - OUT sinks biased by the gain stage's own dump units (VBL) rather
+       than a bias line of issel_biasfd
+     - With one bias unit behind the sinks, code 11 of slow mismatch sample
+       18 lay beyond the OUT CMFB's range (ac bench, schematic).
+   * - OUT sink groups steered at their cascode drains, a disabled group
+       sinking from VDD
+     - Switched under their cascodes, the disabled groups stopped, and
+       each turn-on kicked VBL: OUT's common mode fell 364 mV at the step
+       from code 00 to 11. The disabled groups' current from VDD costs
+       power: 1.03 uW at typical against the plan's budget of 1.0 uW
+       (0.93 uW before), within the limit of 3.5 uW.
+   * - Each CMFB unit steers half of its sink, not a quarter
+     - A quarter left the code-11 sinks of one sample in 30 beyond the
+       range (see the failure notes). Noise rose from 222 to 232 uV at
+       typical with it (noise bench, schematic).
+   * - chgtol of 0.1 fC in the fd tran bench
+     - A latch node of issel_ctrl's flops holds a few fC, below ngspice's
+       default of 10 fC, and at the fast corner the flops lost their code
+       between clock edges (see the failure notes).
+
+Open for issel_fd (``signoff/pending``): step_11_mc, 3 of 90 samples over
+18.5 dB at the gain stage's 35 um2 units (R21); gain_a at ff, 70 C and
+1.35 V, 190 against 300, on issel's front end (R19); the planted fault
+cmfb_sense_swapped, whose faulted circuit does not reach an operating
+point by ngspice's DC methods at slow and 1.35 V; and layout_otafd, since
+the fd cells are schematics and the model's differential form comes with
+their layout. The planted fault ``tests/faults/outsink_en2_short.patch``,
+the OUT sinks' EN2 group left at the EN1 group's six units, reads OUT's
+common mode 215 to 597 mV off VCM at code 11 and is caught by out_cm_mv.
+
 Changes from the reference design
 ---------------------------------
 
@@ -823,6 +975,42 @@ Records outside CI
        1.35 V is under the 300 of the project's row gain_a, which is judged
        at the three sign-off corners, where fast is at 1.8 V; the gain rows
        still hold at this crossing.
+   * - issel_fd at the same four crossings
+     - make crossings (runs/crossings_fd.toml)
+     - Schematic. ss, 0 C, 1.35 V: A 555, tail 305 mV, fc 24.84 Hz,
+       step_11 18.02 dB, THD -57.7 dB. ff, 70 C, 1.35 V: A 192, fc
+       27.53 Hz, step_11 17.98 dB, THD -55.2 dB. ff, 70 C, 1.8 V with high
+       MIM and resistors: A 313, fc 25.70 Hz, step_11 18.00 dB, THD
+       -60.1 dB. ss, 0 C, 1.35 V with low MIM and resistors: A 548, fc
+       27.74 Hz, step_11 18.02 dB, THD -58.8 dB. gain_00 is +0.31 to
+       +0.43 dB, OUT's common mode 1.4 to 4.5 mV off VCM at every code and
+       HD2 -96 to -105 dB across the four (nominal netlist, so HD2 cancels).
+   * - HD2 and THD of both versions at 75 mV, code 00, on ten fixed-seed
+       mismatch samples at ff, 70 C and 1.35 V (R25)
+     - make hd2fd (runs/fdrecords.toml)
+     - issel extracted, issel_fd schematic. Sample by sample, 1 to 10,
+       issel's HD2 and issel_fd's HD2 in dB: -31.4 and -55.4, -30.4 and
+       -56.3, -32.4 and -57.3, -31.8 and -70.6, -31.4 and -59.9, -31.9 and
+       -52.9, -29.6 and -67.0, -31.2 and -54.9, -30.8 and -50.9, -29.5 and
+       -55.2: issel_fd is 20.1 to 38.8 dB under issel in every sample, the
+       plan's aim of 20 dB, with sample 9 the closest. issel_fd's THD reads
+       -49.4 to -54.5 dB, under the -38 dB limit but short of the plan's
+       aim of -55 dB in every sample; issel's reads -28.9 to -31.8 dB
+       (open in signoff/pending as thd_low_supply). The make target exits
+       with 1 because issel's rows miss there.
+   * - issel_fd's input common mode moved 50 mV either way, and a
+       common-mode tone at 26.5 and 50 Hz, same ten samples and corner
+     - make cmfd (runs/fdrecords.toml, benches/fd/cmac.sp)
+     - Schematic. Every gain row holds at -50, 0 and +50 mV in every
+       sample: gain_00 -1.16 to +0.92 dB, step_01 5.84 to 6.21, step_10
+       11.82 to 12.17 and step_11 17.78 to 18.23 dB; the shift moves
+       gain_00 by up to 0.46 dB (lower at -50 mV) and the steps by 0.01 dB
+       or less. The rejection of a common-mode tone at code 00, the
+       differential gain over the common-mode-to-differential gain, reads
+       51.5 to 69.6 dB at 26.5 Hz and 51.5 to 71.2 dB at 50 Hz at the
+       centre, and down to 40.1 dB at 26.5 and 50 Hz in sample 6 at
+       -50 mV, just over the record's own bar of 40 dB (the
+       specification sets no rejection limit).
    * - OUT's swing at the largest input per code at 1.35 V
      - make headroom
      - See Input range (schematic, before the well divider was doubled).
@@ -877,7 +1065,8 @@ stage's code-00 reference is a single unit a side, and over 200 samples
 gain_00, step_10 and step_11 reach past their windows at 3.3 sigma. The
 floating gate under OUT's 300 mV walks 10.28 mV at typical and up to
 21.5 mV across the slow samples at 10 Hz (Floating-gate walk). The fully
-differential version is not built.
+differential version's open items are listed in its section; its cells
+are schematics and are not drawn yet.
 
 The response, noise and start-up plots are written by ``doc/plots.py``
 from the runs of ``make tt``, and the two model plots by

@@ -4,8 +4,9 @@ Design review findings
 Before design the plan was read against the specification for faults that
 a worked case could show, a second reading added two cases, and a review
 of the first cut with its runs added R11 to R18, and a review of the drawn
-and modelled design added R19 to R25, and runs of the walk bench at the
-band's lower edge added R31 and R32. Each
+and modelled design added R19 to R25, a review of the body-network and CI
+landing added R26 to R30, and runs of the walk bench at the band's lower
+edge added R31 and R32. Each
 finding is kept here with the case that fails, its severity, what was done
 about it and the test or run that covers it. Runs are named by their
 signoff bench and corner, and each says whether it comes from the
@@ -276,23 +277,97 @@ schematic or from the capacitance-only extraction of the drawn issel_ota
      - The fully differential OUT pair carries 3, 4, 6 or 10 unit currents
        with the code, which a fixed sink cannot take.
      - blocking
-     - Switched OUT sinks on the EN bits, the CMFB steering only the
-       mismatch. The fully differential version is not built yet.
-     - Open: issel_fd rows in signoff/pending.
+     - issel_gmswfd's OUT sinks are switched units in groups of 1, 1, 2 and
+       4 gain units on the EN bits, steered at their cascode drains and
+       biased from the stage's own dump units (VBL), so the CMFB steers
+       only the mismatch. Each CMFB unit steers half of its sink: a
+       quarter left the code-11 sinks of one sample in 30 beyond the range
+       (see the failure notes). OUT's common mode reads 1.5 to 4.5 mV off
+       VCM at every code, corner and supply, with the steered share 0.508
+       to 0.522 (cm bench, schematic); at code 11 the share reads 0.250 to
+       0.745 over 90 mismatch samples (ac bench, schematic); the 00 to 11
+       step while running holds 12.01 to 12.05 dB over code 01 (tran
+       bench, schematic).
+     - Rows out_cm_mv, steer_min and steer_max of the cm bench at every
+       corner at 1.35 and 1.8 V; steer_out_mc on the 90 ac samples;
+       code_step_gain of the tran bench; the planted fault
+       outsink_en2_short, caught by out_cm_mv (cmfb_sense_swapped is a
+       listed miss in signoff/pending).
    * - R24
      - Floating capacitors of half the node total undo R2 in the fully
        differential version (fc 23.3 Hz at typical).
      - serious
-     - Each floating capacitor is half the node total less the node's own
-       loads. Not built yet.
-     - Open: issel_fd rows in signoff/pending.
+     - Each floating capacitor is half of issel's drawn C1 and C2, that is
+       half the node total less the node's own loads: C1 two MIM units of
+       19.61 um and C2 22 units of 30 um, the halves in opposite plate
+       order (spice/issel_biquad_capsfd.spice). fc reads 26.45, 22.37 and
+       31.88 Hz at typical, slow and fast (ac bench, schematic), against
+       issel's 26.40, 22.32 and 31.93 Hz (extracted).
+     - fc of the ac bench at every corner; fc_mc over 90 samples (21.43 to
+       31.18 Hz, schematic).
    * - R25
      - HD2 of the nominal differential netlist cancels whatever the
        matching.
      - minor
-     - HD2 is to be read on ten mismatch samples at fast and 1.35 V. Not
-       built yet.
-     - Open: issel_fd rows in signoff/pending.
+     - HD2 is read on ten fixed-seed mismatch samples at ff, 70 C and
+       1.35 V beside issel's: -50.9 to -70.6 dB against issel's -29.5 to
+       -32.4 dB, 20.1 to 38.8 dB under it in every sample (make hd2fd,
+       issel_fd schematic, issel extracted). THD there reads -49.4 to
+       -54.5 dB, short of the plan's aim of -55 dB in every sample, though
+       inside the -38 dB limit.
+     - make hd2fd (runs/fdrecords.toml); hd2_db printed by the thd bench
+       of both versions.
+   * - R26
+     - The gain chain's spread leaves gain_00 no margin: over 30 samples a
+       sigma of about 0.5 dB, so mean plus 3.3 sigma passes 1.5 dB at slow.
+     - serious
+     - Not fixed. The spread lies in the filter's Gm ratios, and the pair
+       units that would narrow it come with the front end's redesign
+       (R27). Over the 200 samples of make mismatch200 at slow and 1.35 V,
+       gain_00 reads -1.28 to +1.65 dB at mean less and plus 3.3 sigma, so
+       the row passes on its fixed samples without the margin that the
+       budget asks for; the README and datasheet say so.
+     - gain_00_mc in 90 ac samples; make mismatch200 prints each row's
+       mean, sigma and mean plus and minus 3.3 sigma (measure/steps.py).
+   * - R27
+     - About 1.5 % of Gm spread per OTA does not close gain_00, and the
+       tails alone cannot reach it.
+     - serious
+     - Not fixed: pair units of 80 to 100 um2 with CA and CB scaled and C1
+       and C2 drawn again belong to the front end's redesign (R19), which
+       is not in the product. issel_fd uses the same units.
+     - ota_gm_mc over 30 samples at typical (3.15 to 3.44 nA/V in the
+       clean-clone run of issel); make mismatch200.
+   * - R28
+     - The port table's inputs make OUT and BP swing more than 1.35 V
+       carries.
+     - serious
+     - The datasheet's Input range gives the range per code that keeps THD
+       at -38 dB or lower at slow and fast at 1.35 V: 100, 56 and 23 mV at
+       codes 01, 10 and 11 at slow, and 37, 28 and 14 mV at fast, where
+       the transconductors themselves distort (R19). The review's inputs
+       (75, 75, 37 and 18 mV) hold at slow but not at fast, so this stays
+       open with R19. issel_fd halves each node's swing; its input range
+       at 1.35 V is not recorded.
+     - make headroom (runs/long.toml, schematic) at ss, 0 C and ff, 70 C,
+       both at 1.35 V.
+   * - R29
+     - Even a free walk bench leaves both versions over 12,000 s of CPU.
+     - blocking
+     - Both versions' benches timed on their netlists before joining CI,
+       each bench's CPU kept in the README. The walk bench runs at 10 Hz
+       with 50 points a period (R32), and the fd version has no walk bench,
+       since both versions share the front end. The figures of the last
+       clean-clone run stand in the README's Benchmark.
+     - .ci/run prints each configuration's CPU; the README's bench tables
+       of both versions.
+   * - R30
+     - 100 mV left across the output cascode at BP1's peak is where THD
+       crosses -38 dB.
+     - minor
+     - Not fixed: it asks for 120 mV at the peak, which needs the front
+       end's redesign of R19.
+     - thd_low_supply (ff, 70 C, 1.35 V), open in signoff/pending.
    * - R31
      - At the fast corner the pseudo-resistor conducts about 50 times its
        small-signal value at the peaks, so a walk bench with a lower tone

@@ -555,12 +555,46 @@ typical, schematic), because the kit's models are binned by width and
 current does not scale with W across bins. The CMFB then steered 0.68 nA
 instead of 0.47 nA, its sense sat 31 mV off VCM, and the gain stage's
 switched sinks would have been off by the same share at code 11, more than
-the OUT loop can steer. Every sink is now the same nfet 4/20 unit, with two
-bias lines in issel_biasfd: VBN, three units on one 5.56 nA bias unit
-(1.85 nA each, the filter unit, three to a gain unit of issel_gmswfd), and
-VBF, four units on one (1.39 nA each, the fixed part of a CMFB sink). The
-steered sink and the Y diode are likewise one and four nfet 1/8. OUT's
+the OUT loop can steer. Every sink is now the same nfet 4/20 unit: the
+fixed part of each CMFB sink is one unit on VBF, a diode of equal units
+on two bias units of issel_biasfd, and the gain stage's OUT sinks are
+three units to a gain unit (see the next note for their bias). The
+steered sinks and the Y diode are likewise nfet 1/8 units. OUT's
 common mode then read 1.5 mV off VCM at typical in the ota bench.
+
+OUT sinks on a bias line of their own
+-------------------------------------
+The OUT sinks of issel_gmswfd first sat on a bias line VBN of
+issel_biasfd, three 4/20 units on one 5.56 nA bias unit, while the source
+units they take come from issel_gmsw's tails. The two sides then mismatch
+independently, and in slow mismatch sample 18 of the ac bench (schematic)
+the difference at code 11, ten unit currents, lay beyond what the OUT
+CMFB can steer, so OUT's common mode left VCM. The sinks now copy the
+gain stage's own dump units: the two always-dumping units (one gain unit
+a side) run into a local diode VBL of six 4/20 units under a 48/1 cascode,
+so the switched sinks follow this cell's unit current whatever the tail
+and the bias line, and the CMFB steers only the mismatch between units of
+one cell. VBN is gone. With it, OUT's common mode reads within 3 mV of
+VCM and the steered fraction 0.51 at every code (cm bench, typical,
+schematic).
+
+OUT CMFB range at code 11
+-------------------------
+Each CMFB unit first steered a quarter of its sink (one nfet 1/8 on Y a
+side, the fixed part 1.39 nA on VBF), so the six units on OUT could move
+OUT's sinks by 5 % of their current at code 11, where they carry ten unit
+currents. The OUT sinks copy two dump units, whose current has a sigma of
+about 2 % against the enabled units', so the share needed at code 11 spread
+with a sigma of 0.20 over 30 slow samples (ac bench, schematic, a working
+copy that printed the share), and in sample 15 at typical and slow it ran
+past the range: OUT's common mode rose 172 mV and the ac bench stopped on
+its guard (signoff run of signoff/issel_fd.toml). Each unit now steers half
+of its sink, two nfet 1/8 on Y a side, with the fixed part at 0.93 nA
+(twelve units on VBF's 11.1 nA). Over 30 slow samples of the next draw the
+share at code 11 reads 0.25 to 0.75 with a sigma of 0.105, and OUT's common
+mode has a sigma of 18 mV (ac bench, schematic); the CM loops keep 82 to 85
+degrees at typical with their unity gain at 3.0 to 4.4 kHz (stab bench).
+Row steer_out_mc now holds the share at code 11 in every ac sample.
 
 CMFB sense tails by stacking
 ----------------------------

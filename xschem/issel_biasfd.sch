@@ -59,9 +59,9 @@ N 20 180 20 200 {lab=KF}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l7 sig_type=std_logic lab=KF}
 N 20 150 120 150 {lab=VSS}
 C {devices/lab_pin.sym} 120 150 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {eight units share 11.1 nA, 1.39 nA each: three quarters of the filter unit,
+T {twelve units share 11.1 nA, 0.93 nA each: half of the filter unit,
 the fixed part of each CMFB sink} 0 250 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=NF[8:1]
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=NF[12:1]
 W=4
 L=20
 nf=1

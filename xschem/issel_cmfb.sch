@@ -332,10 +332,11 @@ N 420 510 420 530 {lab=VSS}
 C {devices/lab_pin.sym} 420 530 0 1 {name=l55 sig_type=std_logic lab=VSS}
 N 420 480 520 480 {lab=VSS}
 C {devices/lab_pin.sym} 520 480 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {steered sinks: one nfet 1/8 on Y a side, a quarter of the Y diode: 0.46 nA each at balance,
-a quarter of the node current; the loop can move it from 0 to twice that,
-so its range is bounded to a quarter of the node current either way} 0 590 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 730 0 0 {name=SP
+T {steered sinks: two nfet 1/8 on Y a side, half of the Y diode: 0.93 nA each side at balance,
+half of the node current; the loop can move it from 0 to twice that, so its range is bounded
+to half of the node current either way. A quarter left the gain stage's OUT pair at code 11
+within 5 % of its current, less than three sigma of its sinks' mismatch} 0 590 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 730 0 0 {name=SP[2:1]
 W=1
 L=8
 nf=1
@@ -357,7 +358,7 @@ N 20 760 20 780 {lab=VSS}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l59 sig_type=std_logic lab=VSS}
 N 20 730 120 730 {lab=VSS}
 C {devices/lab_pin.sym} 120 730 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 730 0 0 {name=SN
+C {sky130_fd_pr/nfet_01v8.sym} 400 730 0 0 {name=SN[2:1]
 W=1
 L=8
 nf=1
@@ -379,7 +380,7 @@ N 420 760 420 780 {lab=VSS}
 C {devices/lab_pin.sym} 420 780 0 1 {name=l63 sig_type=std_logic lab=VSS}
 N 420 730 520 730 {lab=VSS}
 C {devices/lab_pin.sym} 520 730 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {fixed sinks: one nfet 4/20 on VBF a side, the filter unit, biased at three quarters of it (1.39 nA);
+T {fixed sinks: one nfet 4/20 on VBF a side, the filter unit, biased at half of it (0.93 nA);
 long for matching between the two nodes, since their mismatch is a differential offset current} 0 830 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 980 0 0 {name=FP
 W=4

@@ -84,6 +84,15 @@ foreach code 00 01 10 11
     echo "ERROR: operating point off VCM at code $code"
     quit 1
   end
+
+  * OUT's common mode and the steered share of its CMFB at this code, as the
+  * cm bench reads them, so that the mismatch samples print them too
+  let out_cm = 1000 * ((v(outp) + v(outn)) / 2 - 0.45)
+  let iy = abs(@m.xdut.xgain.xcmo1.xa2.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xgain.xcmo1.xb2.msky130_fd_pr__pfet_01v8_lvt[id])
+  let ix = abs(@m.xdut.xgain.xcmo1.xa1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xgain.xcmo1.xb1.msky130_fd_pr__pfet_01v8_lvt[id])
+  let share = iy / (ix + iy)
+  echo "out_cm_{$code}_mv = $&out_cm"
+  echo "steer_out_{$code} = $&share"
   setplot $response
   write ac_{$code}.raw v(out) v(in)
 end

@@ -35,6 +35,9 @@ CLN outn 0 2p
 
 .include benches/floating_wells.inc
 
+* KLU, as in the ac and stab benches
+.option klu
+
 * the steered share of a CMFB, read on its first unit, is the part of its sense current on the VCM
 * side (Y), 0.5 at its centre; 0 or 1 is the end of the steering range;
 * ngspice has no two-argument max, so max(a, b) is (a + b + |a - b|) / 2

@@ -19,11 +19,28 @@ S1 S2 CLK RST_N --> [issel_ctrl, sky130_fd_sc_hd cells] --> EN0 EN1 EN2 ----+
 VCM (0.45 V) --10k--> every CB plate, C1 and C2 return, the OTAs' reference inputs
 ```
 
+issel_fd is the fully differential version of the same filter: every
+signal node is a pair with its own common-mode loop, C1 and C2 float
+between the two nodes of a pair, and the gain stage's output sinks switch
+with the code. It takes a bipolar lead on INP and INN, halves each node's
+swing and cancels the even harmonics to the matching of its halves. It
+shares issel_bias, issel_ctrl and the floating-gate front end with issel,
+and draws 1.03 uW at typical (power bench, schematic). Both versions are
+in the product and in CI.
+
+```
+               fd biquad 1 (gm1 doubled)     fd biquad 2              fd gain stage
+INP --10k--> [gm1 gm1 gm2 gm3 gm4] ==BP1==> [gm1 gm2 gm3 gm4] ==BP2==> [gmswfd(n) into two load OTAs] ==> OUTP, OUTN (2 pF each)
+INN --10k-->  CMFB on BP1 and LP1            CMFB on BP2 and LP2       CMFB on OUT, OUT sinks switched on EN
+               C1 = 2 x 0.77 pF, C2 = 22 x 1.8 pF, floating, halves in opposite plate order
+IREF --> [issel_bias, and issel_biasfd for the CMFBs' fixed sinks]   S1 S2 CLK RST_N --> [issel_ctrl] --> EN0 EN1 EN2
+```
+
 The datasheet is `doc/datasheet.rst`. The review findings and how each is
 covered are in `doc/design_review.rst`, and the design failures met so far
 in `doc/failures.rst`.
 
-## Results
+## Results of issel
 
 The figures below come from the clean-clone `.ci/run` (`signoff run
 signoff/issel.toml`), which simulates issel_ota as the capacitance-only
@@ -108,6 +125,71 @@ from block simulations at the corner, with the transistor filter at code
 own configuration, `signoff/issel_ota.toml`: zero DRC errors, an LVS
 match, and ota_gm of 3.10, 3.28 and 3.54 nA/V at slow, typical and fast.
 
+## Results of issel_fd
+
+The figures below come from `signoff run signoff/issel_fd.toml` on the
+working tree of this version (its last circuit change, the CMFB's steered
+half), which simulates every cell of issel_fd from its schematic:
+issel_otafd is not drawn yet (`layout_otafd` in `signoff/pending`).
+Corners, margins and open rows are as in issel's table. Figures are
+differential: 75 mV at the input is 37.5 mV on each pin in opposite phase,
+and noise is referred to the differential input.
+
+| Row | Limit | Typical | Slow | Fast | Margin at the worst | Bench |
+|---|---|---|---|---|---|---|
+| fc | 20 to 35 Hz | 26.45 | 22.37 | 31.88 | 16 % (slow) | ac |
+| gain_00 | -1.5 to 1.5 dB | 0.43 | 0.42 | 0.44 | 35 % (fast) | ac |
+| step_01 | 5.5 to 6.5 dB | 6.01 | 6.01 | 6.01 | 49 % (slow) | ac |
+| step_10 | 11.5 to 12.5 dB | 12.02 | 12.03 | 12.02 | 47 % (slow) | ac |
+| step_11 | 17.5 to 18.5 dB | 18.01 | 18.02 | 18.00 | 48 % (slow) | ac |
+| thd, 75 mV at 30 Hz | at most -38 dB | -59.3 | -57.0 | -62.2 | 19.0 dB (slow) | thd |
+| thd_low_supply, ff, 70 C, 1.35 V | at most -38 dB | | | -55.0 | 17.0 dB | thd |
+| ota_gm | 2.2 to 3.8 nA/V | 3.22 | 3.06 | 3.47 | 21 % (fast) | ota |
+| noise, 10 to 70 Hz | at most 300 uV | 232 | 232 | 236 | 64 uV (fast) | noise |
+| power | at most 3.5 uW | 1.03 | | | 2.47 uW | power |
+| function (26.5 Hz at code 01) | 4 to 8 dB | 6.42 | 6.37 | 6.37 | 40 % (typical) | tran |
+| code_step_gain (00 to 11 while running) | 11.5 to 12.5 dB | 12.03 | 12.05 | 12.01 | 45 % (slow) | tran |
+| stability (biquad, load, replica and five CM loops) | at least 60 deg | 79.8 | 80.5 | 79.5 | 19.5 deg (fast) | stab |
+| startup | at most 1000 ms | 103.8 | 103.8 | 66.0 | 896 ms | startup |
+| gain_a at 1.35 V | at least 300 | 438 | 562 | 190 | open: 110 under (fast) | ota |
+| gain_a at 1.8 V | at least 300 | 494 | 596 | 306 | 2 % (fast) | ota |
+| tail_vsd_mv at 1.35 V | at least 150 mV | 416 | 305 | 549 | 155 mV (slow) | ota |
+| fg_offset_mv | at most 20 mV | 0.0008 | 0.0036 | 0.0001 | 20.0 mV | ota |
+| out_reset_mv | at most 30 mV | 0.00001 | 0.00001 | 0.00001 | 30.0 mV | reset |
+| out_cm_mv, 1.35 and 1.8 V, every code | at most 30 mV | 2.0, 2.3 | 1.5, 2.1 | 4.3, 4.5 | 25.5 mV (fast) | cm |
+| steer_min, steer_max | 0.2 to 0.8 | 0.510 to 0.512 | 0.508 to 0.509 | 0.519 to 0.522 | 46 % (fast) | cm |
+| op_fallbacks | 0 runs | 0 | 0 | 0 | 0 | ac |
+
+Mismatch, fixed seeds, 30 samples at each corner at 1.35 V:
+
+| Row | Limit | Spread | Mean less and plus 3.3 sigma, worst corner | Margin at the worst | Bench |
+|---|---|---|---|---|---|
+| fc_mc | 20 to 35 Hz | 21.43 to 31.18 | 21.08 to 23.29 (slow) | 9.5 % (slow) | ac |
+| gain_00_mc | -1.5 to 1.5 dB | -0.77 to +1.12 | -1.22 to +1.89 (slow) | 13 % (slow) | ac |
+| step_01_mc | 5.5 to 6.5 dB | 5.81 to 6.30 | 5.63 to 6.42 (slow) | 20 % (slow) | ac |
+| step_10_mc | 11.5 to 12.5 dB | 11.82 to 12.29 | 11.58 to 12.51 (slow) | 21 % (slow) | ac |
+| step_11_mc | 17.5 to 18.5 dB | 17.73 to 18.97 | 17.43 to 18.82 (slow) | open: 3 of 90 over | ac |
+| steer_out_mc, code 11 | 0.1 to 0.9 | 0.250 to 0.745 | 0.193 to 0.889 (slow) | 19 % (slow) | ac |
+| op_fallbacks_mc | 0 runs | 0 in all 90 | | 0 | ac |
+
+As in issel, gain_00 and step_11 lack the margin of mean plus and minus
+3.3 sigma, and step_11 misses in three samples (18.97 dB at slow, 18.79 at
+typical, 18.56 at fast): issel_gmswfd keeps issel_gmsw's 35 um2 units and
+its single code-00 unit a side (R21). gain_a at ff, 70 C and 1.35 V reads
+190 on the front end that issel_otafd shares with issel_ota (R19). Both
+stay open in `signoff/pending`. OUT's common mode over the same 90 samples
+reads -41 to +41 mV at code 11 at slow (sigma 18 mV), where the nominal
+runs read 1.5 to 4.5 mV. The thd rows print HD2 as well: it cancels to the
+simulator's floor on the nominal netlist, so it is recorded on mismatch
+samples in `make hd2fd` (datasheet, Records outside CI). The planted fault
+`tests/faults/outsink_en2_short.patch`, the OUT sinks' EN2 group left at
+the EN1 group's six units, is caught by out_cm_mv (215 to 597 mV at code
+11). The second, `tests/faults/cmfb_sense_swapped.patch`, the CMFB's sense
+on the wrong side of its pair, latches every pair near a rail, but at slow
+and 1.35 V the faulted circuit's operating point falls back to ngspice's
+transient op, which the cm bench rejects, so it stands as a listed miss in
+`signoff/pending`.
+
 ## Set-up
 
 Two commands do everything on a fresh machine of this kind:
@@ -121,7 +203,8 @@ make check   # the tests as CI runs them: pytest, signoff run, open items
 `.ci/run` is the CI entry; it installs what is missing and runs `make check`.
 Longer records that CI does not run are make targets, each recorded in the
 datasheet: `overload`, `longtone`, `longthd`, `resetlong`, `headroom`,
-`gmsw-dc`, `tran-timing`, `crossings`, `walklong` and `mismatch200`, and on the
+`gmsw-dc`, `tran-timing`, `crossings`, `walklong` and `mismatch200`, for
+issel_fd `hd2fd` and `cmfd`, and on the
 Verilog-A model `model-thd` and `model-spectrum`. `model` compiles the
 model, `logic-test` runs the logic's Icarus benches, `flow` runs the
 OpenROAD flow of issel_ctrl, `layout` draws
@@ -143,14 +226,14 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 PDK under
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells issel_ota, issel_gmsw, issel_bias |
+| `xschem/` | leaf cells issel_ota, issel_gmsw, issel_bias, and issel_fd's issel_otafd, issel_cmfb, issel_gmswfd, issel_biasfd |
 | `layout/` | Magic script that draws issel_ota, and its picture |
-| `spice/` | issel_biquad, issel_biquad_caps, issel_gain, issel_core, issel |
+| `spice/` | issel_biquad, issel_biquad_caps, issel_gain, issel_core, issel, and their fd forms issel_biquadfd, issel_biquad_capsfd, issel_gainfd, issel_corefd, issel_fd |
 | `rtl/`, `synth/` | issel_ctrl and its mapping onto sky130_fd_sc_hd |
 | `logic/` | Icarus testbench and reset test of issel_ctrl |
 | `flow/` | OpenROAD flow script, configuration and constraints of issel_ctrl |
 | `model/` | Verilog-A model of the filter and its records |
-| `benches/` | ngspice decks of the signoff benches and the longer records |
+| `benches/` | ngspice decks of the signoff benches and the longer records, issel_fd's in `benches/fd/` |
 | `measure/` | Python measurements run after each deck, and the model bench |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `runs/` | configuration of the records outside CI |
