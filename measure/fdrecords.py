@@ -1,10 +1,10 @@
 import argparse
-import csv
 import re
 import sys
 from pathlib import Path
 
 from measure.raw import MeasureError
+from measure.table import read_values
 
 # issel_fd aims its HD2 at least this far under issel's
 HD2_AIM_DB = 20.0
@@ -81,10 +81,7 @@ def main():
     parser.add_argument("--samples", type=int, required=True)
     options = parser.parse_args()
     try:
-        with options.table.open(newline="") as handle:
-            rows = list(csv.DictReader(handle))
-        if not rows or "row" not in rows[0]:
-            raise MeasureError(f"{options.table} has no rows")
+        rows = read_values(options.table)
         lines = (hd2 if options.record == "hd2" else cm)(rows, options.samples)
     except (OSError, MeasureError) as error:
         print(f"measure.fdrecords: {error}", file=sys.stderr)

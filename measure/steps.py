@@ -1,11 +1,11 @@
 import argparse
-import csv
 import math
 import re
 import sys
 from pathlib import Path
 
 from measure.raw import MeasureError
+from measure.table import read_values
 
 # windows of the gain rows, from the locked limits
 WINDOWS = {
@@ -65,10 +65,7 @@ def main():
     parser.add_argument("--samples", type=int, required=True)
     options = parser.parse_args()
     try:
-        with options.table.open(newline="") as handle:
-            rows = list(csv.DictReader(handle))
-        if not rows or "row" not in rows[0]:
-            raise MeasureError(f"{options.table} has no rows")
+        rows = read_values(options.table)
         lines = summary(rows, options.samples)
     except (OSError, MeasureError) as error:
         print(f"measure.steps: {error}", file=sys.stderr)
