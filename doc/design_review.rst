@@ -260,17 +260,19 @@ schematic or from the capacitance-only extraction of the drawn issel_ota
        the body-network setting of R20, operating points that go
        straight to gmin stepping (noopiter, which took the ota bench from
        33 to 8 s of CPU at typical), and the ac bench reading each
-       sweep's own operating point instead of solving it twice (997 s of
+       sweep's own operating point instead of solving it twice (864 s of
        CPU for its 93 runs in the clean-clone run, 1,813 s with two solves
        a code in a working-tree run). The walk bench runs at 10 Hz
        with 50 points a period (R32) for 60 s instead of 30 Hz for 20 s.
        Trial-level holds of the floating gate alone did not settle,
        because the well and the pair's gate settle over seconds and both
-       move the level. The clean-clone .ci/run took 6,011 s of CPU in
-       all, 5,833 s for signoff/issel.toml and 28 s for
-       signoff/issel_ota.toml, 3,338 s of it the walk bench's 33 runs
-       (README, Benchmark). That is within 6,500 s for issel but over the
-       plan's shares, 1,100 s for the walk and 5,300 s in all.
+       move the level. The clean-clone .ci/run of both versions took
+       10,243 s of CPU in all (1,484 s of wall on 8 cores): 5,257 s for
+       signoff/issel.toml, 3,096 s of it the walk bench's 33 runs, 4,799 s
+       for signoff/issel_fd.toml, 2,723 s of it the ac bench's 93 runs,
+       and 23 s for signoff/issel_ota.toml (README, Benchmark). That is
+       within 12,000 s, and issel within its 6,500 s, but over the plan's
+       shares of 1,100 s for the walk and 5,300 s for issel.
      - .ci/run prints the CPU time of each configuration and of the whole
        run; the README keeps each bench's CPU seconds.
    * - R23

@@ -127,9 +127,9 @@ match, and ota_gm of 3.10, 3.28 and 3.54 nA/V at slow, typical and fast.
 
 ## Results of issel_fd
 
-The figures below come from `signoff run signoff/issel_fd.toml` on the
-working tree of this version (its last circuit change, the CMFB's steered
-half), which simulates every cell of issel_fd from its schematic:
+The figures below come from the same clean-clone `.ci/run` (`signoff run
+signoff/issel_fd.toml`), which simulates every cell of issel_fd from its
+schematic:
 issel_otafd is not drawn yet (`layout_otafd` in `signoff/pending`).
 Corners, margins and open rows are as in issel's table. Figures are
 differential: 75 mV at the input is 37.5 mV on each pin in opposite phase,
@@ -242,41 +242,53 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 PDK under
 
 ## Benchmark
 
-`.ci/run` on a clean clone of this version's last circuit and bench
-change, with an empty HOME and nothing beside it, on a machine with 8
-cores (one ngspice thread a run):
+`.ci/run` on a clean clone of this version, with an empty HOME and nothing
+beside it, on a machine with 8 cores (one ngspice thread a run):
 
 | Run | Wall | CPU |
 |---|---|---|
-| the whole `.ci/run` | 866 s | 6,011 s |
-| `signoff run signoff/issel.toml` | | 5,833 s |
-| `signoff run signoff/issel_ota.toml` | | 28 s |
-| `signoff run signoff/issel_fd.toml` (rows listed, nothing built) | | 2 s |
+| the whole `.ci/run` | 1,484 s | 10,243 s |
+| `signoff run signoff/issel.toml` | | 5,257 s |
+| `signoff run signoff/issel_ota.toml` | | 23 s |
+| `signoff run signoff/issel_fd.toml` | | 4,799 s |
 
-The CPU figures are the ones that `.ci/run` prints. Two earlier clean-clone
-runs of the same benches took 5,862 and 6,081 s of CPU in all, which shows
-the spread between runs. On two cores the same CPU takes about 50
-minutes. Each bench's share below was sampled in the run above with
-`.ci/benchcpu OUTPUT COMMAND`, which books the CPU time of every process
-to the run folder it works in; a process that ends between two samples
-loses its last half second, so the figures are lower bounds.
+The CPU figures are the ones that `.ci/run` prints. The previous version's
+clean-clone runs of issel alone took 5,833, 5,862 and 6,081 s of CPU,
+which shows the spread between runs. On two cores the whole run takes
+about 90 minutes. Each bench's share below was sampled in the run above
+with `.ci/benchcpu OUTPUT COMMAND`, which books the CPU time of every
+process to the run folder it works in; a process that ends between two
+samples loses its last half second, so the figures are lower bounds.
 
 | Bench of issel | Runs | CPU (s) | Bench of issel | Runs | CPU (s) |
 |---|---|---|---|---|---|
-| prwalk (60 s at 10 Hz) | 33 | 3,338 | startup | 3 | 262 |
-| ac (four codes) | 93 | 997 | ota | 69 | 129 |
-| tran | 3 | 325 | power (33 clock periods) | 1 | 110 |
-| thd | 4 | 96 | reset | 3 | 82 |
-| stab | 3 | 76 | model | 3 | 60 |
-| flow | 1 | 49 | noise | 3 | 23 |
-| fgdc | 3 | 4 | faults (model, gain_00) | | 81 |
+| prwalk (60 s at 10 Hz) | 33 | 3,096 | startup | 3 | 201 |
+| ac (four codes) | 93 | 864 | ota | 69 | 118 |
+| tran | 3 | 269 | power (33 clock periods) | 1 | 94 |
+| thd | 4 | 97 | reset | 3 | 64 |
+| stab | 3 | 89 | model | 3 | 43 |
+| flow | 1 | 43 | noise | 3 | 20 |
+| fgdc | 3 | 2 | faults (model, gain_00) | | 67 |
+
+| Bench of issel_fd | Runs | CPU (s) | Bench of issel_fd | Runs | CPU (s) |
+|---|---|---|---|---|---|
+| ac (four codes) | 93 | 2,723 | startup | 3 | 263 |
+| tran (00 to 11 step) | 3 | 611 | thd | 4 | 167 |
+| stab (with five CM loops) | 3 | 330 | power | 1 | 131 |
+| reset | 3 | 102 | cm | 6 | 90 |
+| noise | 3 | 28 | ota | 9 | 13 |
+| faults (two, cm bench) | | 231 | | | |
+
+issel_fd has no walk bench, since both versions share the front end. Its
+ac runs take about 29 s each against issel's 9 s: each differential node
+pair doubles the transconductors' devices and adds the CMFBs.
 
 The walk bench's 30 samples at slow are most of the time: a 60 s record
 at 10 Hz takes about 100 s of CPU, because the slowest floating gate
 needs that long to settle (datasheet, Floating-gate walk).
 `make mismatch200` (200 ac samples at slow and 1.35 V) took 2,247 s of
 CPU and 307 s of wall time on the same machine, run from the working tree
-of this version.
+of the previous version, whose issel is this version's.
 
 The tran bench holds the clock once the code has loaded. `make tran-timing`
 ran it at the typical corner both ways on the schematic of an earlier
