@@ -713,12 +713,22 @@ running, stab over the differential loops, the replica loops and the five
 CM loops, startup from every node at 0 V, reset, and cm, the operating
 points of issel_corefd at each code that print each pair's common mode and
 the steered share of each pair's CMFB. The README's table of issel_fd holds
-every figure of that run. In brief (schematic, typical unless stated): fc
+every figure of that configuration's run in the clean-clone ``.ci/run``. In
+brief, from that run (schematic, typical unless stated): fc
 26.45 Hz (22.37 at slow, 31.88 at fast), gain_00 +0.43 dB, steps 6.01,
 12.02 and 18.01 dB, THD -59.3 dB and -55.0 dB at ff, 70 C, 1.35 V, Gm
 3.22 nA/V, noise 232 uV, power 1.03 uW, phase margin 79.5 deg at worst,
 start-up 103.8 ms, OUT's common mode within 4.5 mV of VCM at every code,
 corner and supply.
+
+The reset bench reads OUTP - OUTN 0.25 to 0.3 s after a supply ramp, as
+issel's reads OUT against VCM; on the nominal netlist both halves are
+identical, so that figure is zero by symmetry (1e-5 mV) and says nothing
+of the reset. It also reads OUT's common mode against VCM over the same
+window, row out_cm_reset_mv: 2.14, 1.53 and 4.31 mV at typical, slow and
+fast (``signoff sim signoff/issel_fd.toml reset`` on the working tree,
+schematic), the same as the operating points of the cm bench, so every
+CMFB has recovered from the reset by then.
 
 .. list-table:: Changes from issel and from the plan in issel_fd
    :header-rows: 1
@@ -745,11 +755,17 @@ corner and supply.
    * - Each CMFB unit steers half of its sink, not a quarter
      - A quarter left the code-11 sinks of one sample in 30 beyond the
        range (see the failure notes). Noise rose from 222 to 232 uV at
-       typical with it (noise bench, schematic).
+       typical with it (noise bench, schematic: a working-tree sign-off
+       run before the change and the clean-clone run after it).
    * - chgtol of 0.1 fC in the fd tran bench
      - A latch node of issel_ctrl's flops holds a few fC, below ngspice's
        default of 10 fC, and at the fast corner the flops lost their code
        between clock edges (see the failure notes).
+
+Over the 90 mismatch samples of that run, mean plus and minus 3.3 sigma
+reaches past the window for gain_00 (-1.22 to +1.89 dB at slow), step_10
+(11.58 to 12.51 dB) and step_11 (17.43 to 18.82 dB), although only step_11
+misses in a sample: the fixed samples are not the margin, as in issel.
 
 Open for issel_fd (``signoff/pending``): step_11_mc, 3 of 90 samples over
 18.5 dB at the gain stage's 35 um2 units (R21); gain_a at ff, 70 C and

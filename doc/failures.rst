@@ -593,7 +593,8 @@ of its sink, two nfet 1/8 on Y a side, with the fixed part at 0.93 nA
 (twelve units on VBF's 11.1 nA). Over 30 slow samples of the next draw the
 share at code 11 reads 0.25 to 0.75 with a sigma of 0.105, and OUT's common
 mode has a sigma of 18 mV (ac bench, schematic); the CM loops keep 82 to 85
-degrees at typical with their unity gain at 3.0 to 4.4 kHz (stab bench).
+degrees at typical with their unity gain at 3.0 to 4.4 kHz (stab bench,
+``signoff sim`` at typical on the working tree).
 Row steer_out_mc now holds the share at code 11 in every ac sample.
 
 CMFB sense tails by stacking

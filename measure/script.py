@@ -26,6 +26,10 @@ def operating_point_fallbacks(folder):
     text = _log_text(folder)
     if "Simulation interrupted" in text or "no convergence" in text.lower():
         raise MeasureError("the simulation did not converge")
+    # an analysis that stops leaves the plot before it current, so the deck's
+    # next vectors and writes would carry the previous analysis's figures
+    if "simulation(s) aborted" in text or "Timestep too small" in text:
+        raise MeasureError("an analysis of the deck was aborted")
     return text.count("Transient op started")
 
 

@@ -280,8 +280,8 @@ def test_signoff_dir_unset(script):
 @pytest.mark.parametrize("script, log, expected", [
     (script, log, expected)
     for script in FIGURES
-    for log, expected in (("fallback.log", "operating point"), (None, "run.log"))
-    if not (script == "ac" and log)
+    for log, expected in (("fallback.log", "operating point"), ("aborted.log", "aborted"), (None, "run.log"))
+    if not (script == "ac" and log == "fallback.log")
 ])
 def test_log_fallback_or_missing(tmp_path, signoff, script, log, expected):
     for name in FILES[script]:

@@ -10,7 +10,7 @@ T {cb: nine equal units, ca/cb = 1/9
 (alpha 0.092, ota bench at typical)} 440 -130 0 0 0.3 0.3 {}
 T {pair units lvt 1.75/20, 35 um2 each for matching; lvt for tail headroom at 1.35 V slow,
 wells at VDD so body effect lifts v_sg for the cascode at fast, long for r_out} -100 170 0 0 0.3 0.3 {}
-T {five dump units per side (M = 5),
+T {five dump units per side, P2 to P6 and N2 to N6,
 equal to the output unit} 660 170 0 0 0.3 0.3 {}
 T {output cascodes lvt 2/4,
 r_out for A >= 300} -100 470 0 0 0.3 0.3 {}

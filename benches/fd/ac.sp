@@ -58,7 +58,9 @@ foreach code 00 01 10 11
   if $code eq 11
     alter vs2 dc = $&supply
   end
-  ac dec 50 0.1 10k
+  * 1 Hz to 1 kHz at 50 points a decade, the points of a sweep from 0.1 Hz to
+  * 10 kHz that the band's edges and centre use, two fifths fewer
+  ac dec 50 1 1k
   let sweeps = sweeps + 1
   set response = $curplot
 

@@ -1,4 +1,5 @@
-* issel_corefd at code 11 from reset: OUT's level against VCM 0.2 to 0.25 s after RST_N rises
+* issel_corefd at code 11 from reset: OUTP - OUTN and OUT's common mode against VCM
+* 0.2 to 0.25 s after RST_N rises
 .include benches/fd/reset.cir
 .include benches/floating_wells.inc
 

@@ -155,7 +155,8 @@ and noise is referred to the differential input.
 | gain_a at 1.8 V | at least 300 | 494 | 596 | 306 | 2 % (fast) | ota |
 | tail_vsd_mv at 1.35 V | at least 150 mV | 416 | 305 | 549 | 155 mV (slow) | ota |
 | fg_offset_mv | at most 20 mV | 0.0008 | 0.0036 | 0.0001 | 20.0 mV | ota |
-| out_reset_mv | at most 30 mV | 0.00001 | 0.00001 | 0.00001 | 30.0 mV | reset |
+| out_reset_mv (OUTP - OUTN, zero by symmetry on the nominal netlist) | at most 30 mV | 0.00001 | 0.00001 | 0.00001 | 30.0 mV | reset |
+| out_cm_reset_mv (code 11, 0.25 to 0.3 s after the ramp) | at most 30 mV | 2.14 | 1.53 | 4.31 | 25.7 mV (fast) | reset |
 | out_cm_mv, 1.35 and 1.8 V, every code | at most 30 mV | 2.0, 2.3 | 1.5, 2.1 | 4.3, 4.5 | 25.5 mV (fast) | cm |
 | steer_min, steer_max | 0.2 to 0.8 | 0.510 to 0.512 | 0.508 to 0.509 | 0.519 to 0.522 | 46 % (fast) | cm |
 | op_fallbacks | 0 runs | 0 | 0 | 0 | 0 | ac |
@@ -172,8 +173,9 @@ Mismatch, fixed seeds, 30 samples at each corner at 1.35 V:
 | steer_out_mc, code 11 | 0.1 to 0.9 | 0.250 to 0.745 | 0.193 to 0.889 (slow) | 19 % (slow) | ac |
 | op_fallbacks_mc | 0 runs | 0 in all 90 | | 0 | ac |
 
-As in issel, gain_00 and step_11 lack the margin of mean plus and minus
-3.3 sigma, and step_11 misses in three samples (18.97 dB at slow, 18.79 at
+As in issel, gain_00, step_10 and step_11 lack the margin of mean plus and
+minus 3.3 sigma (1.89, 12.51 and 18.82 dB at slow), and step_11 misses in
+three samples (18.97 dB at slow, 18.79 at
 typical, 18.56 at fast): issel_gmswfd keeps issel_gmsw's 35 um2 units and
 its single code-00 unit a side (R21). gain_a at ff, 70 C and 1.35 V reads
 190 on the front end that issel_otafd shares with issel_ota (R19). Both
