@@ -260,19 +260,19 @@ schematic or from the capacitance-only extraction of the drawn issel_ota
        the body-network setting of R20, operating points that go
        straight to gmin stepping (noopiter, which took the ota bench from
        33 to 8 s of CPU at typical), and the ac bench reading each
-       sweep's own operating point instead of solving it twice (864 s of
+       sweep's own operating point instead of solving it twice (844 s of
        CPU for its 93 runs in the clean-clone run, 1,813 s with two solves
        a code in a working-tree run). The walk bench runs at 10 Hz
        with 50 points a period (R32) for 60 s instead of 30 Hz for 20 s.
        Trial-level holds of the floating gate alone did not settle,
        because the well and the pair's gate settle over seconds and both
        move the level. The clean-clone .ci/run of both versions took
-       10,243 s of CPU in all (1,484 s of wall on 8 cores): 5,257 s for
-       signoff/issel.toml, 3,096 s of it the walk bench's 33 runs, 4,799 s
-       for signoff/issel_fd.toml, 2,723 s of it the ac bench's 93 runs,
-       and 23 s for signoff/issel_ota.toml (README, Benchmark). That is
-       within 12,000 s, and issel within its 6,500 s, but over the plan's
-       shares of 1,100 s for the walk and 5,300 s for issel.
+       10,364 s of CPU in all (1,500 s of wall on 8 cores): 5,319 s for
+       signoff/issel.toml, 3,159 s of it the walk bench's 33 runs, 4,846 s
+       for signoff/issel_fd.toml, 2,537 s of it the ac bench's 93 runs,
+       and 25 s for signoff/issel_ota.toml (README, Benchmark). That is
+       within 12,000 s but over the plan's shares of 1,100 s for the walk
+       and 5,300 s for issel (5,257 s in the run before).
      - .ci/run prints the CPU time of each configuration and of the whole
        run; the README keeps each bench's CPU seconds.
    * - R23
@@ -359,8 +359,16 @@ schematic or from the capacitance-only extraction of the drawn issel_ota
      - Both versions' benches timed on their netlists before joining CI,
        each bench's CPU kept in the README. The walk bench runs at 10 Hz
        with 50 points a period (R32), and the fd version has no walk bench,
-       since both versions share the front end. The figures of the last
-       clean-clone run stand in the README's Benchmark.
+       since both versions share the front end; the fd ac bench sweeps
+       only the band's points (1 Hz to 1 kHz, the same figures). Both
+       versions take 10,364 s within 12,000, but issel_fd's ac bench
+       reads 2,537 s against its share of 1,900 and its small benches and
+       faults 677 s against 450, so issel_fd's whole is 4,846 s against
+       4,600: still open. In 32 of its 93 ac runs dynamic gmin stepping
+       fails at some code and true gmin stepping takes most of the run;
+       source stepping alone and other gmin factors were tried on copies
+       and either fell back to the transient op or left most runs as they
+       were.
      - .ci/run prints each configuration's CPU; the README's bench tables
        of both versions.
    * - R30

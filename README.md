@@ -249,41 +249,50 @@ beside it, on a machine with 8 cores (one ngspice thread a run):
 
 | Run | Wall | CPU |
 |---|---|---|
-| the whole `.ci/run` | 1,484 s | 10,243 s |
-| `signoff run signoff/issel.toml` | | 5,257 s |
-| `signoff run signoff/issel_ota.toml` | | 23 s |
-| `signoff run signoff/issel_fd.toml` | | 4,799 s |
+| the whole `.ci/run` | 1,500 s | 10,364 s |
+| `signoff run signoff/issel.toml` | | 5,319 s |
+| `signoff run signoff/issel_ota.toml` | | 25 s |
+| `signoff run signoff/issel_fd.toml` | | 4,846 s |
 
-The CPU figures are the ones that `.ci/run` prints. The previous version's
-clean-clone runs of issel alone took 5,833, 5,862 and 6,081 s of CPU,
-which shows the spread between runs. On two cores the whole run takes
-about 90 minutes. Each bench's share below was sampled in the run above
-with `.ci/benchcpu OUTPUT COMMAND`, which books the CPU time of every
+The CPU figures are the ones that `.ci/run` prints. The clean-clone run
+before it, with the same figures and a wider fd ac sweep, took 10,243 s
+(issel 5,257 s, issel_fd 4,799 s), and earlier runs of issel alone 5,833 to
+6,081 s, which shows the spread between runs. On two cores the whole run
+takes about 90 minutes. Each bench's share below was sampled in the run
+above with `.ci/benchcpu OUTPUT COMMAND`, which books the CPU time of every
 process to the run folder it works in; a process that ends between two
 samples loses its last half second, so the figures are lower bounds.
 
 | Bench of issel | Runs | CPU (s) | Bench of issel | Runs | CPU (s) |
 |---|---|---|---|---|---|
-| prwalk (60 s at 10 Hz) | 33 | 3,096 | startup | 3 | 201 |
-| ac (four codes) | 93 | 864 | ota | 69 | 118 |
+| prwalk (60 s at 10 Hz) | 33 | 3,159 | startup | 3 | 216 |
+| ac (four codes) | 93 | 844 | ota | 69 | 119 |
 | tran | 3 | 269 | power (33 clock periods) | 1 | 94 |
-| thd | 4 | 97 | reset | 3 | 64 |
-| stab | 3 | 89 | model | 3 | 43 |
-| flow | 1 | 43 | noise | 3 | 20 |
-| fgdc | 3 | 2 | faults (model, gain_00) | | 67 |
+| thd | 4 | 88 | reset | 3 | 76 |
+| stab | 3 | 70 | model | 3 | 51 |
+| flow | 1 | 41 | noise | 3 | 17 |
+| fgdc | 3 | 3 | faults (model, gain_00) | | 83 |
 
 | Bench of issel_fd | Runs | CPU (s) | Bench of issel_fd | Runs | CPU (s) |
 |---|---|---|---|---|---|
-| ac (four codes) | 93 | 2,723 | startup | 3 | 263 |
-| tran (00 to 11 step) | 3 | 611 | thd | 4 | 167 |
-| stab (with five CM loops) | 3 | 330 | power | 1 | 131 |
-| reset | 3 | 102 | cm | 6 | 90 |
-| noise | 3 | 28 | ota | 9 | 13 |
-| faults (two, cm bench) | | 231 | | | |
+| ac (four codes) | 93 | 2,537 | startup | 3 | 280 |
+| tran (00 to 11 step) | 3 | 642 | thd | 4 | 216 |
+| stab (with five CM loops) | 3 | 361 | power | 1 | 143 |
+| reset | 3 | 108 | cm | 6 | 96 |
+| noise | 3 | 39 | ota | 9 | 15 |
+| faults (two, cm bench) | | 290 | | | |
 
-issel_fd has no walk bench, since both versions share the front end. Its
-ac runs take about 29 s each against issel's 9 s: each differential node
-pair doubles the transconductors' devices and adds the CMFBs.
+Against the plan's CPU shares (architecture, Budgets), both versions
+together stay within 12,000 s, but three shares are exceeded: issel's walk
+bench (3,159 s against 1,100) and with it issel's whole (5,319 s against
+5,300, 5,257 s in the run before), issel_fd's ac bench (2,537 s against
+1,900) and issel_fd's small benches and faults (677 s against 450), so
+issel_fd's whole reads 4,846 s against 4,600. issel_fd has no walk bench,
+since both versions share the front end. Its ac runs take about 27 s each
+against issel's 9 s: each node pair doubles the transconductors' devices
+and adds the CMFBs, and 90 of its 372 operating points, in 32 of the 93
+runs, end in true gmin stepping after dynamic gmin stepping fails. Narrowing its sweep to the band's points, 1 Hz to
+1 kHz, left every figure unchanged and took 7 % off the bench.
 
 The walk bench's 30 samples at slow are most of the time: a 60 s record
 at 10 Hz takes about 100 s of CPU, because the slowest floating gate
